@@ -1,0 +1,1 @@
+"""Sentank oscillator IP support package."""
