@@ -10,7 +10,7 @@ all: rtl gmid coil
 
 # install the Python packages the tests use
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
 
 # compile the calibration logic for d_cosim
 rtl: build/rtl/sentank_cal.vvp

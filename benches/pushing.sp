@@ -7,8 +7,8 @@ Sentank supply pushing at the calibrated code
 .include benches/fixture.spice
 .model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sentank_cal.vvp"] delay=100p)
 
-* supply at its corner value, 50 mV below from 520 ns and 50 mV above from 590 ns
-vsup vsup 0 pwl(0 {vdd} 520n {vdd} 521n {vdd-0.05} 590n {vdd-0.05} 591n {vdd+0.05})
+* supply at its corner value, 50 mV below from 560 ns and 50 mV above from 630 ns
+vsup vsup 0 pwl(0 {vdd} 560n {vdd} 561n {vdd-0.05} 630n {vdd-0.05} 631n {vdd+0.05})
 rsup vsup vdd 0.1
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
@@ -33,7 +33,7 @@ xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(done)
-tran 10p 660n
+tran 10p 690n
 let vd = v(outp) - v(outn)
 let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
@@ -43,28 +43,28 @@ let half = vsupply / 2
 let tdone = -1
 meas tran tdone when v(done)=half rise=1
 if tdone > 60n
-  if tdone < 470n
+  if tdone < 515n
     let fnom = -1
     let flow = -1
     let fhigh = -1
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 td=470n
-    meas tran t2 when vd=0 rise=101 td=470n
+    meas tran t1 when vd=0 rise=1 td=520n
+    meas tran t2 when vd=0 rise=101 td=520n
     if t2 > t1
       let fnom = 100 / (t2 - t1)
     end
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 td=545n
-    meas tran t2 when vd=0 rise=101 td=545n
+    meas tran t1 when vd=0 rise=1 td=585n
+    meas tran t2 when vd=0 rise=101 td=585n
     if t2 > t1
       let flow = 100 / (t2 - t1)
     end
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 td=615n
-    meas tran t2 when vd=0 rise=101 td=615n
+    meas tran t1 when vd=0 rise=1 td=655n
+    meas tran t2 when vd=0 rise=101 td=655n
     if t2 > t1
       let fhigh = 100 / (t2 - t1)
     end

@@ -1,0 +1,33 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
+
+## Circuits
+
+**Fixed tank capacitor too small.** With a placeholder coil the fixed cap_cmim was 18 um square, and the real coil model gave 4.49 GHz with every bit off at tt. The coil's own Cs and oxide capacitance were smaller than assumed. The fixed capacitor was resized to 22.6 um square, which gives 3.96 GHz at tt, 3.81 GHz at ss_cold and, with every bit on, 3.24 GHz at ff_hot.
+
+**Code 0 above the threshold.** With 230 uA units the search at tt and capacitor code 0 froze code 0 with HIGH raised, because the tank Rp in oscillation (370 to 400 Ohm) is higher than the plan's 320 Ohm. The bank Q is about 86 rather than 40 and the detector loads the tank with 9.6 fF rather than 32 fF. The unit was lowered to 200 uA (2.0 to 5.0 mA), and the bias mirror ratio to 1:10.
+
+**Detector trip point.** The first ladder gave a trip point of 0.666 V at tt, because the tap gap was a guess. The taps were retuned twice to 0.591 V. The trip still drifts 20.5 mV between -20 and 85 C at tt, over the 18 mV budget, because the followers run in weak inversion. A half-width replica cut the drift to about 6 mV in a trial run but was not adopted, since the replica must match the followers.
+
+**Coil Q not flat.** A series and a parallel resistor can hold Q within 2% of 10 over 3.1 to 4.0 GHz only when the physical Q is about twice the target. At a 30 um track the physical Q at 85 C was 16.7, so the track was widened to 40 um (Q 18.6 to 21.8). The emitter now refuses a coil that cannot be derated flat.
+
+**Coil geometry.** The first spiral placed its bottom side one pitch inside the outer edge, so the Greenhouse sum came out 13 to 15% low. The turns now span the stated outer diameter. The micro-machined inductor chapter prints sqrt(1 + (l/s)^2) in equation 3.7, which makes every mutual term negative; the model uses sqrt(1 + (s/l)^2).
+
+## Benches and logic
+
+**No reset for the logic.** The first whole-circuit run never raised DONE in its first calibration, because EN rose before the first clock edge and the logic in d_cosim had not yet seen an event that reset it. EN now rises after the first clock edge.
+
+**Window before DONE.** A search that keeps no bit tests code 0 on a ninth edge, so DONE came after the fixed measurement window. The amplitude and current windows now start 10 ns after DONE.
+
+**Tank start-up.** An initial condition across the coil forced an infinite branch current. The benches start from a 1 fF imbalance in the readout load instead, which seeds the tank at about its own kT/C noise.
+
+**Integration method.** Gear integration at 10 ps damped the tank (0.7% low in amplitude, 0.5% in frequency against a 2 ps run) and rejected a quarter of its steps. Trapezoidal integration at 5 ps reads the frequency within 0.05% and at 10 ps the amplitude within 0.2%, in half the time.
+
+**Run time.** The first DAC repeated 25 unit subcircuits and the whole calibration took 9.5 CPU minutes. Each segment is now one device with as many fingers as units, which draws the same mismatch as the separate units summed, and the run takes 5 minutes.
+
+**ngspice control language.** In a `let` expression `>` is an output redirection, so the code readback failed; `gt` is used. A `.param` is not visible to the control section, so benches measure the supply for their logic threshold.
+
+**Phase-noise factor.** The first estimate counted the tail's noise at the 1 MHz offset, which is mostly flicker, as phase noise and gave F = 234. In a symmetric pair that noise modulates only the amplitude, so only the tail noise near 2 f0 is counted. Conversion of amplitude to phase through the junction capacitances is not estimated.
+
+**Icarus testbench.** In Icarus 13, `$isunknown` on a concatenation gave wrong answers, so the testbench checks a packed copy of the outputs. A start time exactly on a clock edge raced DONE one edge early, so the testbench starts EN between edges.
