@@ -110,15 +110,20 @@ def code_sources(code):
     return "\n".join(lines)
 
 
-def pair_noise(env, code, f0):
-    deck = preamble(env, "Sentank phase noise: pair at its bias") + f"""
-vsup vdd 0 {{vdd}}
+def tail_at_code(code):
+    """Supply, bias and the DAC enabled at the given code, driving node tail."""
+    return f"""vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
 xbias iref iunit idet vdd sentank_bias
 rdet idet 0 40k
 ven en 0 {{vdd}}
 {code_sources(code)}
-xdac tail iunit en c0 c1 c2 c3 vdd 0 sentank_dac
+xdac tail iunit en c0 c1 c2 c3 vdd 0 sentank_dac"""
+
+
+def pair_noise(env, code, f0):
+    deck = preamble(env, "Sentank phase noise: pair at its bias") + f"""
+{tail_at_code(code)}
 rsp vdd outp 1 noisy=0
 rsn vdd outn 1 noisy=0
 xpair outp outn tail 0 sentank_pair
@@ -143,13 +148,7 @@ echo "pair_psd = $&psd"
 
 def tail_noise(env, code, vtail, f0):
     deck = preamble(env, "Sentank phase noise: tail at its bias") + f"""
-vsup vdd 0 {{vdd}}
-xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
-rdet idet 0 40k
-ven en 0 {{vdd}}
-{code_sources(code)}
-xdac tail iunit en c0 c1 c2 c3 vdd 0 sentank_dac
+{tail_at_code(code)}
 vhold hold 0 dc {vtail:.6g} ac 1
 rsense hold tail 1 noisy=0
 .control

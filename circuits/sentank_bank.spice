@@ -3,7 +3,8 @@
 * One unit is a cap_cmim pair around an NMOS switch. 8.4 um square gives
 * 106 fF (1.5 fF/um2 plus edge), so 53 fF differential when on. The switch
 * measured 37 Ohm at 20 um with VGS 1.08 V; 36 um gives about 21 Ohm and a
-* unit Q near 46 at 3.1 GHz. Off, its junctions leave about 8 fF differential,
+* unit Q near 46 at 3.1 GHz by hand, where the bank bench reads 80 or more
+* over the corners. Off, its junctions leave about 8 fF differential,
 * a step of about 45 fF. The 49 kOhm rhigh bias holds both switch nodes at
 * SWB, ground when on and the supply when off, so the junctions stay reversed.
 .subckt sentank_bank_unit OUTP OUTN SW SWB VSS
