@@ -2,6 +2,7 @@
 """Sentank phase-noise estimate at capacitor code 0."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -47,15 +48,21 @@ def run(env, name, deck):
 
 
 def calibration(env):
-    deck = preamble(env, "Sentank phase noise: calibration at cap code 0") + f"""
-.model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/sentank_cal.vvp"] delay=100p)
-vsup vsup 0 {{vdd}}
+    # Copy the compiled logic beside the deck, because ngspice lowercases the
+    # .model line and a path with capitals then names no file.
+    logic = ROOT / "build" / "rtl" / "sentank_cal.vvp"
+    if not logic.is_file():
+        raise SystemExit(f"phase_noise: {logic} is not built (make rtl)")
+    shutil.copyfile(logic, Path(env["SIGNOFF_DIR"]) / "sentank_cal.vvp")
+    deck = preamble(env, "Sentank phase noise: calibration at cap code 0") + """
+.model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["./sentank_cal.vvp"] delay=100p)
+vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
-vclk clk_s 0 pulse(0 {{vdd}} 24.9n 0.2n 0.2n 24.8n 50n)
+vclk clk_s 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 24.8n 50n)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 60n 0 60.2n {{vdd}})
+ven en_s 0 pwl(0 0 60n 0 60.2n {vdd})
 ren en_s en 50
 rcap0 b0 0 1k
 rcap1 b1 0 1k
@@ -166,8 +173,7 @@ echo "tail_psd_2f0 = $&high"
 
 
 def tank(env, code, f0):
-    folder = Path(env["SIGNOFF_DIR"])
-    data = folder / "tank.txt"
+    data = Path(env["SIGNOFF_DIR"]) / "tank.txt"
     deck = preamble(env, "Sentank phase noise: tank at the frozen code") + f"""
 vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
@@ -185,7 +191,7 @@ iac outn outp dc 0 ac 1
 set num_threads=1
 ac lin 401 {0.8 * f0:.6g} {1.2 * f0:.6g}
 let z = v(outp) - v(outn)
-wrdata {data} real(z) imag(z)
+wrdata tank.txt real(z) imag(z)
 .endc
 .end
 """

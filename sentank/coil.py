@@ -404,8 +404,8 @@ def interwinding_capacitance(segments, geometry, track=TOP_METAL2, bridge=TOP_ME
 
 
 def oxide_capacitance(segments, track=TOP_METAL2, bridge=TOP_METAL1):
-    # whole plate to the substrate, half of it at each end as in Abbey's thesis,
-    # section 5.2 (Figure 27)
+    # whole plate to the substrate, half of it at each end, as in "CMOS On-Chip
+    # 3D Inductor Design & Application in RF Bio-Sensing", section 5.2 (Figure 27)
     total = 0.0
     for segment in segments:
         metal = bridge if segment.bridge else track
