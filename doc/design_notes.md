@@ -30,4 +30,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Phase-noise factor.** The first estimate counted the tail's noise at the 1 MHz offset, which is mostly flicker, as phase noise and gave F = 234. In a symmetric pair that noise modulates only the amplitude, so only the tail noise near 2 f0 is counted. Conversion of amplitude to phase through the junction capacitances is not estimated.
 
+**Logic path in lowercase.** The phase-noise bench first named the compiled logic by its absolute path in the d_cosim model line. ngspice lowercases a .model line, so in a folder with capitals Icarus found no file and the calibration never ran. The bench now copies the compiled logic beside its deck and names it by a relative lowercase path.
+
 **Icarus testbench.** In Icarus 13, `$isunknown` on a concatenation gave wrong answers, so the testbench checks a packed copy of the outputs. A start time exactly on a clock edge raced DONE one edge early, so the testbench starts EN between edges.
