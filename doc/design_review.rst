@@ -69,8 +69,9 @@ Findings N1 and N2 came from a second reading of the plan. Bench names refer to
      - minor
      - Code 0 is tested on one more edge, and HIGH is raised when it already
        reaches the threshold.
-     - rtl/sentank_cal_tb.sv covers a threshold at every code and at none;
-       the sign-off logic bench comes later.
+     - rtl/sentank_cal_tb.sv, run in Icarus outside CI (452 checks passed),
+       covers a threshold at every code and at none; the sign-off logic bench
+       comes later.
    * - R8
      - A minimum-length pair's output conductance pulled Rp to 170 to 190 Ohm,
        so the search would saturate near 0.54 V.

@@ -10,15 +10,17 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Detector trip point.** The first ladder gave a trip point of 0.666 V at tt, because the tap gap was a guess. The taps were retuned twice to 0.591 V. The trip still drifts 20.5 mV between -20 and 85 C at tt, over the 18 mV budget, because the followers run in weak inversion. A half-width replica cut the drift to about 6 mV in a trial run but was not adopted, since the replica must match the followers.
 
+**Detector bench plateaus.** The first detector bench ramped the supply inside the transient, so the amplitude plateaus still drifted with the 60 ns common-mode time constant of the follower gates, and the slope read 0.22 instead of 0.36. The bench now keeps the bias up from the start and steps only the amplitude.
+
 **Coil Q not flat.** A series and a parallel resistor can hold Q within 2% of 10 over 3.1 to 4.0 GHz only when the physical Q is about twice the target. At a 30 um track the physical Q at 85 C was 16.7, so the track was widened to 40 um (Q 18.6 to 21.8). The emitter now refuses a coil that cannot be derated flat.
 
-**Coil geometry.** The first spiral placed its bottom side one pitch inside the outer edge, so the Greenhouse sum came out 13 to 15% low. The turns now span the stated outer diameter. The micro-machined inductor chapter prints sqrt(1 + (l/s)^2) in equation 3.7, which makes every mutual term negative; the model uses sqrt(1 + (s/l)^2).
+**Coil geometry.** The first spiral placed its bottom side one pitch inside the outer edge, so the Greenhouse sum came out 13 to 15% low. The turns now span the stated outer diameter. A sign error in the differential impedance of the first lumped netlist was found against ngspice and fixed, and the crossunder now leaves the spiral outwards at right angles. The micro-machined inductor chapter prints sqrt(1 + (l/s)^2) in equation 3.7, which makes every mutual term negative; the model uses sqrt(1 + (s/l)^2).
 
 ## Benches and logic
 
 **No reset for the logic.** The first whole-circuit run never raised DONE in its first calibration, because EN rose before the first clock edge and the logic in d_cosim had not yet seen an event that reset it. EN now rises after the first clock edge.
 
-**Window before DONE.** A search that keeps no bit tests code 0 on a ninth edge, so DONE came after the fixed measurement window. The amplitude and current windows now start 10 ns after DONE.
+**Window before DONE.** A search that keeps no bit tests code 0 on a ninth edge, so DONE came after the fixed measurement windows of calibrate and pushing. The calibrate windows now start 10 ns after DONE, and the pushing bench starts its supply steps at 560 ns, after the latest DONE.
 
 **Tank start-up.** An initial condition across the coil forced an infinite branch current. The benches start from a 1 fF imbalance in the readout load instead, which seeds the tank at about its own kT/C noise.
 
