@@ -1,4 +1,5 @@
 Sentank capacitor bank alone
+.include circuits/sentank_bank.spice
 .include benches/fixture.spice
 .param cap=0
 
@@ -19,7 +20,9 @@ rcap3 b3_s b3 1k
 
 * differential test current into the bank, and one unit on its own
 iac outn outp dc 0 ac 1
-xbank outp outn b0 b1 b2 b3 vdd 0 sentank_bank
+xdrv 0 0 0 0 0 b0 b1 b2 b3 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
++ bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
+xbank outp outn bank0 bank1 bank2 bank3 bankb0 bankb1 bankb2 bankb3 0 sentank_bank
 vsw sw 0 {vdd*(cap>0)}
 vswb swb 0 {vdd*(cap<1)}
 rup up vdd 10meg

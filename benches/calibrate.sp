@@ -1,6 +1,6 @@
 Sentank calibration, whole circuit
 .include circuits/sentank_coil.spice
-.include circuits/sentank_core.spice
+.include circuits/sentank_osc.spice
 .include circuits/sentank_analog.spice
 .include circuits/sentank_logic.spice
 .include circuits/sentank_top.spice

@@ -1,6 +1,6 @@
 Sentank tank loss from the core in oscillation
 .include circuits/sentank_coil.spice
-.include circuits/sentank_core.spice
+.include circuits/sentank_osc.spice
 .include benches/fixture.spice
 .param cap=0
 
@@ -24,9 +24,9 @@ rcap1 b_s b1 1k
 rcap2 b_s b2 1k
 rcap3 b_s b3 1k
 
-* the whole load of the tank: coil, core, detector and readout
+* the whole load of the tank: coil, oscillator, detector and readout
 xcoil outp outn ct sentank_coil
-xcore outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_core
+xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
 xbias iref iunit idet vdd sentank_bias
 xdet outp outn vref idet vdet vth vdd 0 sentank_detector
 cvdet vdet 0 20f

@@ -1,5 +1,6 @@
 Sentank tail DAC code step
 .include circuits/sentank_pair.spice
+.include circuits/sentank_dac.spice
 .include benches/fixture.spice
 
 * supply, bias, and the pair as the DAC's load with its drains at the supply
@@ -19,7 +20,9 @@ vcode2 c2_s 0 pwl(0 0 100n 0 100.2n {vdd})
 rcode2 c2_s c2 1k
 rcode1 c1 0 1k
 rcode0 c0 0 1k
-xdac tail iunit en c0 c1 c2 c3 vdd 0 sentank_dac
+xdrv en c0 c1 c2 c3 0 0 0 0 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
++ bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
+xdac tail iunit dacen dac0 dac1 dac2 dac3 0 sentank_dac
 
 .control
 set num_threads=1

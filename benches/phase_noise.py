@@ -14,7 +14,8 @@ from sentank import phase_noise as pn  # noqa: E402
 
 OFFSET = 1e6
 
-LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_core.spice",
+LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_osc.spice",
+          "circuits/sentank_pair.spice", "circuits/sentank_dac.spice",
           "circuits/sentank_analog.spice", "circuits/sentank_logic.spice",
           "circuits/sentank_top.spice", "benches/fixture.spice")
 
@@ -125,7 +126,9 @@ xbias iref iunit idet vdd sentank_bias
 rdet idet 0 40k
 ven en 0 {{vdd}}
 {code_sources(code)}
-xdac tail iunit en c0 c1 c2 c3 vdd 0 sentank_dac"""
+xdrv en c0 c1 c2 c3 0 0 0 0 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
++ bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
+xdac tail iunit dacen dac0 dac1 dac2 dac3 0 sentank_dac"""
 
 
 def pair_noise(env, code, f0):

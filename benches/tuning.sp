@@ -1,6 +1,6 @@
 Sentank tuning range
 .include circuits/sentank_coil.spice
-.include circuits/sentank_core.spice
+.include circuits/sentank_osc.spice
 .include circuits/sentank_analog.spice
 .include benches/fixture.spice
 .param cap=0

@@ -15,42 +15,35 @@ xra A SWB VSS rhigh w=0.5u l=18u
 xrb B SWB VSS rhigh w=0.5u l=18u
 .ends sentank_bank_unit
 
-* Four binary bits of equal units and the fixed part of the tank. CAP0 is the LSB.
-.subckt sentank_bank OUTP OUTN CAP0 CAP1 CAP2 CAP3 VDD VSS
+* Four binary bits of equal units and the fixed part of the tank. BANK0 is the LSB.
+.subckt sentank_bank OUTP OUTN BANK0 BANK1 BANK2 BANK3 BANKB0 BANKB1 BANKB2 BANKB3 VSS
 
-* fixed tank capacitor, sized at tt for the top of the band
-xfix OUTP OUTN cap_cmim w=22.6u l=22.6u
-
-* bit drivers from kit cells
-xbuf0 SW0 CAP0 VDD VSS sg13g2_buf_1
-xinv0 SWB0 CAP0 VDD VSS sg13g2_inv_1
-xbuf1 SW1 CAP1 VDD VSS sg13g2_buf_1
-xinv1 SWB1 CAP1 VDD VSS sg13g2_inv_1
-xbuf2 SW2 CAP2 VDD VSS sg13g2_buf_2
-xinv2 SWB2 CAP2 VDD VSS sg13g2_inv_1
-xbuf3 SW3 CAP3 VDD VSS sg13g2_buf_2
-xinv3 SWB3 CAP3 VDD VSS sg13g2_inv_1
+* Fixed tank capacitor, sized at tt for the top of the band. Two equal halves
+* with their plates swapped give each tank node the same bottom-plate load;
+* 15.97 um squares keep the area and edge of one 22.6 um square (770 fF).
+xfixp OUTP OUTN cap_cmim w=15.97u l=15.97u
+xfixn OUTN OUTP cap_cmim w=15.97u l=15.97u
 
 * bit 0, 1 unit
-xbit0_1 OUTP OUTN SW0 SWB0 VSS sentank_bank_unit
+xbit0_1 OUTP OUTN BANK0 BANKB0 VSS sentank_bank_unit
 
 * bit 1, 2 units
-xbit1_1 OUTP OUTN SW1 SWB1 VSS sentank_bank_unit
-xbit1_2 OUTP OUTN SW1 SWB1 VSS sentank_bank_unit
+xbit1_1 OUTP OUTN BANK1 BANKB1 VSS sentank_bank_unit
+xbit1_2 OUTP OUTN BANK1 BANKB1 VSS sentank_bank_unit
 
 * bit 2, 4 units
-xbit2_1 OUTP OUTN SW2 SWB2 VSS sentank_bank_unit
-xbit2_2 OUTP OUTN SW2 SWB2 VSS sentank_bank_unit
-xbit2_3 OUTP OUTN SW2 SWB2 VSS sentank_bank_unit
-xbit2_4 OUTP OUTN SW2 SWB2 VSS sentank_bank_unit
+xbit2_1 OUTP OUTN BANK2 BANKB2 VSS sentank_bank_unit
+xbit2_2 OUTP OUTN BANK2 BANKB2 VSS sentank_bank_unit
+xbit2_3 OUTP OUTN BANK2 BANKB2 VSS sentank_bank_unit
+xbit2_4 OUTP OUTN BANK2 BANKB2 VSS sentank_bank_unit
 
 * bit 3, 8 units
-xbit3_1 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_2 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_3 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_4 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_5 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_6 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_7 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
-xbit3_8 OUTP OUTN SW3 SWB3 VSS sentank_bank_unit
+xbit3_1 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_2 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_3 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_4 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_5 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_6 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_7 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
+xbit3_8 OUTP OUTN BANK3 BANKB3 VSS sentank_bank_unit
 .ends sentank_bank

@@ -1,0 +1,239 @@
+"""Latch-up and wide-metal spacing rules."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+# Kit layers (libs.tech/klayout/tech/sg13g2.map), drawing purposes only
+LAYERS = {
+    "Activ": (1, 0),
+    "Cont": (6, 0),
+    "nSD.block": (7, 21),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "PWell.block": (46, 21),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+LU_B_DISTANCE = 20.0
+GDS_HEADER = b"\x00\x06\x00\x02"
+DISK_POINTS = 256
+
+
+@dataclass(frozen=True)
+class Spacing:
+    rule: str
+    layer: str
+    width: float
+    run: float
+    space: float
+
+
+SPACINGS = (
+    Spacing("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    Spacing("M1.f", "Metal1", 10.0, 10.0, 0.6),
+    *(Spacing(f"M{level}.e", f"Metal{level}", 0.39, 1.0, 0.24) for level in range(2, 6)),
+    *(Spacing(f"M{level}.f", f"Metal{level}", 10.0, 10.0, 0.6) for level in range(2, 6)),
+    Spacing("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
+)
+
+
+class RuleError(Exception):
+    pass
+
+
+def log(text):
+    print(f"rules: {text}", flush=True)
+
+
+# Layout reading
+def load(path, cell_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path} does not exist")
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise RuleError(f"{path} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RuleError(f"{path} can't be read: {error}") from None
+
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RuleError(f"{path} has no cell {cell_name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(top.name for top in tops) or "none"
+            raise RuleError(f"{path} needs one top cell, found {names}")
+        cell = tops[0]
+
+    if cell.bbox().empty():
+        raise RuleError(f"cell {cell.name} in {path} is empty")
+    return layout, cell
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def to_dbu(layout, microns):
+    return round(microns / layout.dbu)
+
+
+# LU.b layers
+# N+ is Activ outside pSD and nSD.block, and the substrate is everything outside
+# NWell and PWell.block, as in the kit deck's nact_fet and ptap. The deck also cuts
+# a 1 nm ring along DigiSub, which the core does not use, so it is left out here.
+# A tie must carry a Cont, which the deck does not ask for.
+def n_plus(layout, cell):
+    doping = region(layout, cell, "pSD") + region(layout, cell, "nSD.block")
+    return region(layout, cell, "Activ") - doping - wells(layout, cell)
+
+
+def substrate_ties(layout, cell):
+    p_plus = region(layout, cell, "Activ") & region(layout, cell, "pSD")
+    return (p_plus - wells(layout, cell)).interacting(region(layout, cell, "Cont"))
+
+
+def wells(layout, cell):
+    return region(layout, cell, "NWell") + region(layout, cell, "PWell.block")
+
+
+# LU.b distance
+# The reach of the ties is their Minkowski sum with a 256-sided disk, so the
+# distance is Euclidean to within 2 nm at 20 um. The kit deck grows the ties in
+# 0.5 um octagonal steps instead, which reaches up to 8% farther along the
+# diagonals, so this check is the stricter of the two.
+def reach(ties, radius):
+    if radius <= 0:
+        return ties.dup()
+    step = 2 * math.pi / DISK_POINTS
+    disk = db.Polygon([db.Point(round(radius * math.cos(step * index)), round(radius * math.sin(step * index)))
+                       for index in range(DISK_POINTS)])
+    return ties.minkowski_sum(disk).merged()
+
+
+def farthest(areas, ties, resolution):
+    # bisect on the reach that covers every area
+    low, high = 0, max(1, round(math.hypot((areas + ties).bbox().width(), (areas + ties).bbox().height())))
+    while high - low > resolution:
+        middle = (low + high) // 2
+        if (areas - reach(ties, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def latchup(layout, cell):
+    areas = n_plus(layout, cell)
+    ties = substrate_ties(layout, cell)
+    log(f"LU.b: {areas.count()} N+ areas, {ties.count()} contacted substrate ties")
+    figures = {}
+
+    # count areas with any part beyond the limit
+    covered = reach(ties, to_dbu(layout, LU_B_DISTANCE))
+    figures["lu_b_violations"] = areas.not_inside(covered).count()
+
+    # find the largest distance to a tie
+    if areas.is_empty():
+        figures["lu_b_worst_um"] = 0.0
+    elif ties.is_empty():
+        log("LU.b: no substrate tie, so every N+ area fails and no distance is given")
+    else:
+        figures["lu_b_worst_um"] = round(farthest(areas, ties, 2) * layout.dbu, 3)
+    return figures
+
+
+# Wide lines
+# A wide line is the part of the metal that survives shrinking and regrowing by
+# half the width, so a line exactly as wide as the limit is not wide. Wide-to-wide
+# spaces are checked within the wide region, and the rest of the metal against it.
+# A shielded check of the whole metal against its wide part would miss two wide
+# lines facing each other, because each line's own edge hides the other.
+def spaces(metal, spacing, distance, layout):
+    half = to_dbu(layout, spacing.width) // 2
+    wide = metal.sized(-half).sized(half)
+    rest = metal - wide
+    run = to_dbu(layout, spacing.run) + 1
+    projection = db.Metrics.Projection
+    pairs = wide.space_check(distance, False, projection, None, run, None)
+    pairs += rest.separation_check(wide, distance, False, projection, None, run, None)
+    return pairs
+
+
+def metal_spacing(layout, cell):
+    figures = {"metal_spacing_violations": 0}
+    worst = None
+    for layer in dict.fromkeys(spacing.layer for spacing in SPACINGS):
+        metal = region(layout, cell, layer)
+        markers = db.Region()
+        for spacing in (item for item in SPACINGS if item.layer == layer):
+            required = to_dbu(layout, spacing.space)
+
+            # mark spaces under the required value
+            found = spaces(metal, spacing, required, layout)
+            markers += found.polygons()
+            log(f"{spacing.rule}: {layer} wider than {spacing.width} um, run over {spacing.run} um,"
+                f" space {spacing.space} um: {found.count()} edge pairs below")
+
+            # look up to twice as far for the worst ratio
+            for pair in spaces(metal, spacing, 2 * required, layout).each():
+                if worst is None or pair.distance() / required < worst[0] / worst[1]:
+                    worst = (pair.distance(), required)
+
+        # count one marker for each gap, whichever rule found it
+        figures["metal_spacing_violations"] += markers.merged().count()
+
+    if worst is None:
+        log("no space beside a wide line below twice its required value")
+    else:
+        figures["metal_spacing_worst_um"] = round(worst[0] * layout.dbu, 3)
+        figures["metal_spacing_required_um"] = round(worst[1] * layout.dbu, 3)
+    return figures
+
+
+def measure(path, cell_name=None):
+    log(f"reading {path}")
+    layout, cell = load(path, cell_name)
+    log(f"top cell {cell.name}, database unit {layout.dbu} um")
+    return {**latchup(layout, cell), **metal_spacing(layout, cell)}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sentank.rules", description="LU.b and wide-metal spacing on a GDS")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.gds, args.cell)
+    except RuleError as error:
+        print(f"rules: failed: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
