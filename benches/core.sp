@@ -1,6 +1,9 @@
 Sentank tank loss from the core in oscillation
 .include circuits/sentank_coil.spice
 .include circuits/sentank_osc.spice
+.include circuits/sentank_drivers.spice
+.include circuits/sentank_bias.spice
+.include circuits/sentank_detector.spice
 .include benches/fixture.spice
 .param cap=0
 

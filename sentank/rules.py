@@ -99,7 +99,7 @@ def to_dbu(layout, microns):
 # LU.b layers
 # N+ is Activ outside pSD and nSD.block, and the substrate is everything outside
 # NWell and PWell.block, as in the kit deck's nact_fet and ptap. The deck also cuts
-# a 1 nm ring along DigiSub, which the core does not use, so it is left out here.
+# a 1 nm ring along DigiSub, which the core does not use and which is left out here.
 # A tie must carry a Cont, which the deck does not ask for.
 def n_plus(layout, cell):
     doping = region(layout, cell, "pSD") + region(layout, cell, "nSD.block")
@@ -116,10 +116,10 @@ def wells(layout, cell):
 
 
 # LU.b distance
-# The reach of the ties is their Minkowski sum with a 256-sided disk, so the
-# distance is Euclidean to within 2 nm at 20 um. The kit deck grows the ties in
-# 0.5 um octagonal steps instead, which reaches up to 8% farther along the
-# diagonals, so this check is the stricter of the two.
+# The reach of the ties is their Minkowski sum with a 256-sided disk, which keeps
+# the distance Euclidean to within 2 nm at 20 um. The kit deck grows the ties in
+# 0.5 um octagonal steps and reaches up to 8% farther along the diagonals, which
+# makes this check the stricter of the two.
 def reach(ties, radius):
     if radius <= 0:
         return ties.dup()
@@ -155,7 +155,7 @@ def latchup(layout, cell):
     if areas.is_empty():
         figures["lu_b_worst_um"] = 0.0
     elif ties.is_empty():
-        log("LU.b: no substrate tie, so every N+ area fails and no distance is given")
+        log("LU.b: no substrate tie, every N+ area fails and no distance is given")
     else:
         figures["lu_b_worst_um"] = round(farthest(areas, ties, 2) * layout.dbu, 3)
     return figures
@@ -163,10 +163,14 @@ def latchup(layout, cell):
 
 # Wide lines
 # A wide line is the part of the metal that survives shrinking and regrowing by
-# half the width, so a line exactly as wide as the limit is not wide. Wide-to-wide
-# spaces are checked within the wide region, and the rest of the metal against it.
-# A shielded check of the whole metal against its wide part would miss two wide
-# lines facing each other, because each line's own edge hides the other.
+# half the width, and a line exactly as wide as the limit is not wide. The run is
+# the length over which the two facing edges overlap, and it must exceed the limit.
+# Wide-to-wide spaces are checked within the wide region, and the rest of the metal
+# against it. A shielded check of the whole metal against its wide part would miss
+# two wide lines facing each other, because each line's own edge hides the other.
+# Only drawing purposes are read. The kit deck leaves TopMetal2 under IND out of
+# TM2.bR and runs that rule only with its recommended rules, while this check
+# takes every TopMetal2 line.
 def spaces(metal, spacing, distance, layout):
     half = to_dbu(layout, spacing.width) // 2
     wide = metal.sized(-half).sized(half)
@@ -199,7 +203,9 @@ def metal_spacing(layout, cell):
                     worst = (pair.distance(), required)
 
         # count one marker for each gap, whichever rule found it
-        figures["metal_spacing_violations"] += markers.merged().count()
+        # Markers of two gaps around one corner of a line meet at a point, and
+        # minimum coherence keeps them apart.
+        figures["metal_spacing_violations"] += markers.merged(True, 0).count()
 
     if worst is None:
         log("no space beside a wide line below twice its required value")

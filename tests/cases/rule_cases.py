@@ -94,10 +94,12 @@ def spacing_cases():
     cases["metal1_wide10_outside"] = beside("Metal1", 10.2, 0.2, 0.65, 10.2)
     cases["metal3_wide10_at"] = beside("Metal3", 10, 0.2, 0.55, 10)
     cases["metal4_wide10_inside"] = beside("Metal4", 10.2, 0.2, 0.55, 10.2, "left")
+    cases["metal1_wide10_both_rules"] = beside("Metal1", 10.2, 0.2, 0.2, 10.2)
 
     # gaps between several lines
     cases["metal2_both_wide"] = beside("Metal2", 0.5, 0.5, 0.23, 5)
     cases["metal2_two_gaps"] = beside("Metal2", 0.5, 0.2, 0.23, 5) + beside("Metal2", 0.5, 0.2, 0.23, 5, "left")
+    cases["metal2_corner_gaps"] = beside("Metal2", 5, 0.2, 0.23, 5) + beside("Metal2", 5, 0.2, 0.23, 5, "above")
 
     # a wide pad on a narrow line, flush with the side facing the neighbour
     metal2 = METALS["Metal2"]

@@ -1,0 +1,131 @@
+"""LU.b and wide-metal spacing tests."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sentank import rules
+
+CASES = Path(__file__).resolve().parent / "cases" / "rule_cases.py"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+# Violations and worst distance in um, None where no tie is left to measure to
+LATCHUP = {
+    "lu_tie_19": (0, 19.0),
+    "lu_tie_21": (1, 21.0),
+    "lu_diagonal": (1, 21.213),
+    "lu_two_areas": (1, 30.0),
+    "lu_strip_two_ties": (0, 19.0),
+    "lu_strip_one_tie": (1, 31.0),
+    "lu_tie_in_nwell": (1, None),
+    "lu_tie_uncontacted": (1, None),
+    "lu_nwell_nplus": (0, 10.0),
+    "lu_pplus_far": (0, 10.0),
+}
+
+# Violations, worst space and its required value in um, None where no space
+# beside a wide line lies within twice its required value
+SPACING = {
+    "metal1_inside": (1, 0.21, 0.22),
+    "metal1_outside": (0, 0.23, 0.22),
+    **{f"metal2_inside_{side}": (1, 0.23, 0.24) for side in ("right", "left", "above", "below")},
+    **{f"metal2_outside_{side}": (0, 0.25, 0.24) for side in ("right", "left", "above", "below")},
+    **{f"metal{level}_inside": (1, 0.23, 0.24) for level in (3, 4, 5)},
+    **{f"metal{level}_outside": (0, 0.25, 0.24) for level in (3, 4, 5)},
+    "topmetal2_inside": (1, 4.9, 5.0),
+    "topmetal2_outside": (0, 5.1, 5.0),
+    "metal1_width_below": (0, None, None),
+    "metal2_width_at": (0, None, None),
+    "metal2_run_below": (0, None, None),
+    "metal2_run_above": (1, 0.22, 0.24),
+    "topmetal2_width_below": (0, None, None),
+    "topmetal2_run_below": (0, None, None),
+    "topmetal1_not_checked": (0, None, None),
+    "metal1_wide10_inside": (1, 0.55, 0.6),
+    "metal1_wide10_outside": (0, 0.65, 0.6),
+    "metal3_wide10_at": (0, None, None),
+    "metal4_wide10_inside": (1, 0.55, 0.6),
+    "metal1_wide10_both_rules": (1, 0.2, 0.6),
+    "metal2_both_wide": (1, 0.23, 0.24),
+    "metal2_two_gaps": (2, 0.23, 0.24),
+    "metal2_corner_gaps": (2, 0.23, 0.24),
+    "metal2_pad_short": (0, None, None),
+    "metal2_pad_long": (1, 0.22, 0.24),
+}
+
+FAILING = ("missing", "garbled", "truncated", "empty", "two_tops")
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rule_cases")
+    subprocess.run([sys.executable, str(CASES), str(folder)], check=True)
+    return folder
+
+
+def command(*arguments):
+    result = subprocess.run([sys.executable, "-m", "sentank.rules", *map(str, arguments)],
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    return result.returncode, dict(FIGURE.findall(result.stdout))
+
+
+# Case files
+def test_every_case_is_judged(cases):
+    written = {path.stem for path in cases.glob("*.gds")}
+    expected = set(LATCHUP) | set(SPACING) | set(FAILING) - {"missing"}
+    assert written == expected
+
+
+# LU.b
+@pytest.mark.parametrize("name", sorted(LATCHUP))
+def test_latchup(cases, name):
+    violations, worst = LATCHUP[name]
+    figures = rules.measure(cases / f"{name}.gds")
+    print(f"{name}: {figures}")
+
+    assert figures["lu_b_violations"] == violations
+    if worst is None:
+        assert "lu_b_worst_um" not in figures
+    else:
+        assert figures["lu_b_worst_um"] == pytest.approx(worst, abs=0.005)
+    assert figures["metal_spacing_violations"] == 0
+
+
+# Wide-metal spacing
+@pytest.mark.parametrize("name", sorted(SPACING))
+def test_spacing(cases, name):
+    violations, worst, required = SPACING[name]
+    figures = rules.measure(cases / f"{name}.gds")
+    print(f"{name}: {figures}")
+
+    assert figures["metal_spacing_violations"] == violations
+    if worst is None:
+        assert "metal_spacing_worst_um" not in figures
+    else:
+        assert figures["metal_spacing_worst_um"] == pytest.approx(worst, abs=0.001)
+        assert figures["metal_spacing_required_um"] == pytest.approx(required, abs=0.001)
+    assert figures["lu_b_violations"] == 0
+
+
+# Command line
+def test_command_prints_figures(cases):
+    status, figures = command(cases / "lu_tie_21.gds", "--cell", "lu_tie_21")
+    assert status == 0
+    assert figures == {"lu_b_violations": "1", "lu_b_worst_um": "21.0", "metal_spacing_violations": "0"}
+
+
+@pytest.mark.parametrize("name", FAILING)
+def test_command_fails_on_bad_file(cases, name):
+    status, figures = command(cases / f"{name}.gds")
+    assert status != 0
+    assert figures == {}
+
+
+def test_command_fails_on_missing_cell(cases):
+    status, figures = command(cases / "lu_tie_19.gds", "--cell", "sentank_core")
+    assert status != 0
+    assert figures == {}
