@@ -42,7 +42,7 @@ check: test signoff
 
 # main job: calibrate the whole circuit at typical and print its figures
 calibrate: setup all
-	signoff sim signoff/sentank.toml calibrate --corner tt
+	signoff sim signoff/sentank.toml calibrate --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -229,11 +229,15 @@ def main():
     print(f"phase_noise: tank alone {f_r / 1e9:.4f} GHz, Rp {rp_ac:.1f} Ohm, Q {q_ac:.2f}; "
           f"in oscillation Rp {rp:.1f} Ohm, Q {q:.2f}")
 
-    factor = pn.noise_factor(rp, temp, pair["pair_psd"], tail["tail_psd_2f0"])
+    parts = pn.noise_parts(rp, temp, pair["pair_psd"], tail["tail_psd_2f0"])
+    factor = sum(parts.values())
     estimate = pn.leeson_dbc(f0, OFFSET, q, cal["cal_amp"], rp, factor, temp)
     print(f"phase_noise: tail noise {tail['tail_psd_offset']:.3g} A2/Hz at the offset (amplitude only, "
           f"not counted) and {tail['tail_psd_2f0']:.3g} A2/Hz at 2 f0")
-    print(f"phase_noise: noise factor {factor:.2f} from .noise of the pair and tail (an estimate)")
+    print(f"phase_noise: noise factor {factor:.2f} from .noise of the pair and tail (an estimate), "
+          f"tail counted with 16/(9 pi^2) of its density at 2 f0")
+    for name, value in parts.items():
+        print(f"noise_factor_{name} = {value:.4f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
     return 0
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sentank core LU.b and wide-metal spacing."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -18,7 +19,17 @@ def main():
     path = ROOT / LAYOUT
     if not path.is_file():
         raise SystemExit(f"rules: {LAYOUT} is missing (make layout writes it)")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise SystemExit("rules: SIGNOFF_NETLIST is not set or names no file")
+
+    # check that every port of the extracted core is labelled in this GDS
     try:
+        ports = rules.subcircuit_ports(Path(netlist).read_text(), CELL)
+        missing = [port for port in ports if port not in rules.labels(path, CELL)]
+        if missing:
+            raise rules.RuleError(f"ports not labelled in the top cell: {', '.join(missing)}")
+        print(f"rules: {len(ports)} ports of the extracted {CELL} are labelled in {LAYOUT}")
         figures = rules.measure(path, CELL)
     except rules.RuleError as error:
         raise SystemExit(f"rules: failed: {error}") from None

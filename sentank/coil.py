@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from sentank import straps as strap_layout
+
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
 
@@ -175,6 +177,39 @@ def symmetric_winding(geometry):
                                    (-segment.start[0], segment.start[1]),
                                    geometry.width, thickness, bridge, 1))
     return first_half + second_half
+
+
+@dataclass(frozen=True)
+class Straps:
+    length: float
+    width: float
+    spacing: float
+    thickness: float
+
+    def __post_init__(self):
+        for name in ("length", "width", "spacing", "thickness"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"strap {name} must be a positive number, got {value!r}")
+
+    @property
+    def pitch(self):
+        return self.width + self.spacing
+
+
+def strap_segments(geometry, straps):
+    """The core's two tank straps, running from below the coil's port side.
+
+    The P strap carries the current up into P and belongs to the P half, the N
+    strap carries it down out of N and belongs to the N half, so the sum counts
+    their opposed mutual term as the loop that the layout draws.
+    """
+    edge = -geometry.outer_diameter / 2
+    far = edge - straps.length
+    offset = straps.pitch / 2
+    return [Segment((-offset, far), (-offset, edge), straps.width, straps.thickness, False, 0),
+            Segment((offset, edge), (offset, far), straps.width, straps.thickness, False, 1)]
 
 
 # Inductance. Equation numbers are those of "Modeling, Simulation, and Optimized
@@ -425,6 +460,8 @@ BEAD_RANGE = (0.001, 0.01)
 PRODUCT_GEOMETRY = Geometry(turns=2, width=40e-6, spacing=5e-6,
                             thickness=TOP_METAL2.thickness, inner_diameter=180e-6,
                             bridge_thickness=TOP_METAL1.thickness)
+PRODUCT_STRAPS = Straps(strap_layout.LENGTH, strap_layout.WIDTH, strap_layout.SPACING,
+                        TOP_METAL1.thickness)
 
 
 @dataclass(frozen=True)
@@ -449,12 +486,19 @@ class LumpedCoil:
         return self.first_inductance + self.second_inductance + 2 * self.mutual
 
 
-def lumped_coil(geometry, frequency=DESIGN_FREQUENCY, temperature=HOT_TEMPERATURE):
-    """Physical lumped model: halves, coupling, Cs, oxide and skin-effect loss."""
+def lumped_coil(geometry, frequency=DESIGN_FREQUENCY, temperature=HOT_TEMPERATURE,
+                straps=None):
+    """Physical lumped model: halves, coupling, Cs, oxide and skin-effect loss.
+
+    With straps, the tank straps join the Greenhouse sum. Their capacitance
+    belongs to the extracted core and their resistance (under 0.1 Ohm) to the
+    derating, so neither is added here.
+    """
     segments = symmetric_winding(geometry)
     first = [s for s in segments if s.half == 0]
     second = [s for s in segments if s.half == 1]
-    first_inductance, second_inductance, mutual = half_inductances(segments)
+    looped = segments + strap_segments(geometry, straps) if straps is not None else segments
+    first_inductance, second_inductance, mutual = half_inductances(looped)
     return LumpedCoil(
         first_inductance, second_inductance, mutual,
         interwinding_capacitance(segments, geometry),
@@ -566,11 +610,13 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def netlist(geometry=PRODUCT_GEOMETRY, bead=0.0):
-    """Lumped ngspice subcircuit of the derated coil."""
+def netlist(geometry=PRODUCT_GEOMETRY, bead=0.0, straps=PRODUCT_STRAPS):
+    """Lumped ngspice subcircuit of the derated coil with the core's tank straps."""
     check_bead(bead)
-    physical = lumped_coil(geometry)
+    physical = lumped_coil(geometry, straps=straps)
     coil = derate(physical)
+    bare = greenhouse_sum(symmetric_winding(geometry)).total
+    loop = greenhouse_sum(strap_segments(geometry, straps)).total
     physical_q = quality_factor(physical, DESIGN_FREQUENCY)
     um = 1e6
     half = coil.added_series / 2
@@ -585,6 +631,11 @@ def netlist(geometry=PRODUCT_GEOMETRY, bead=0.0):
         f" thickness {_number(geometry.thickness * um)} um",
         f"*   inner diameter {_number(geometry.inner_diameter * um)} um,"
         f" outer diameter {_number(geometry.outer_diameter * um)} um",
+        f"* Tank straps in the core on {TOP_METAL1.name} (sentank/straps.py, drawn by"
+        f" layout/sentank_core.py):",
+        f"*   length {_number(straps.length * um)} um, width {_number(straps.width * um)} um,"
+        f" spacing {_number(straps.spacing * um)} um, loop {_number(loop * 1e12)} pH alone",
+        f"* Winding alone {_number(bare * 1e9)} nH; with the straps:",
         f"* Greenhouse sum: L1 {_number(coil.first_inductance * 1e9)} nH,"
         f" L2 {_number(coil.second_inductance * 1e9)} nH,"
         f" M {_number(coil.mutual * 1e9)} nH,"
@@ -631,7 +682,7 @@ def main(argv=None):
         return 1
 
     # Report the model figures
-    physical = lumped_coil(PRODUCT_GEOMETRY)
+    physical = lumped_coil(PRODUCT_GEOMETRY, straps=PRODUCT_STRAPS)
     coil = derate(physical)
     print(f"physical Q at {HOT_TEMPERATURE:g} C, {DESIGN_FREQUENCY / 1e9:g} GHz:"
           f" {quality_factor(physical, DESIGN_FREQUENCY):.2f}")

@@ -31,23 +31,44 @@ def tank_rp(amplitude, tail_current):
     return math.pi * amplitude / (2 * tail_current)
 
 
-def noise_factor(rp, temp_c, pair_psd, tail_psd_2f0):
-    """Noise factor of the active devices against the tank's own loss.
+# Tail noise near 2 f0 reaching the phase of the carrier, as a share of its density
+TAIL_CONVERSION = 16 / (9 * math.pi ** 2)
+
+
+def noise_parts(rp, temp_c, pair_psd, tail_psd_2f0):
+    """Noise factor's three parts, each against the tank's own loss: tank, pair, tail.
 
     pair_psd is the drain noise current of one pair device at its bias, near f0.
     Half of it reaches the differential tank from each side, counted as if the
-    device stayed in balance all cycle, which overstates it. The switching pair
-    chops the tail current, so tail noise near 2 f0 lands beside f0 with the
-    square wave's conversion gain (1/pi)^2. Tail noise near the offset itself
-    only modulates the amplitude of a symmetric pair, so it is left out, and so
-    is its conversion to phase through the junction capacitances.
+    device stayed in balance all cycle, which overstates it.
+
+    The switching pair multiplies the tail current by a square wave of f0,
+    (4/pi)(cos w0t - cos 3w0t / 3 + ...), and half the tail current flows
+    differentially. A tail noise line at 2 f0 + df therefore lands at f0 + df
+    through the fundamental with a gain of 1/pi and at f0 - df through the third
+    harmonic with a gain of 1/(3 pi). The two sidebands come from one source, so
+    their phase parts add in amplitude and the density that reaches the phase is
+    (1/pi + 1/(3 pi))^2 = 16/(9 pi^2) of the tail's. This follows the treatment
+    of tail-current noise in Rael and Abidi, "Physical processes of phase noise
+    in differential LC oscillators" (Custom Integrated Circuits Conference,
+    2000), in its section on the tail current source.
+
+    Tail noise near the offset itself only modulates the amplitude of a
+    symmetric pair, so it is left out, and so is its conversion to phase
+    through the junction capacitances.
     """
     for value in (rp, pair_psd, tail_psd_2f0):
         if not value > 0:
             raise ValueError("noise densities and Rp must be positive")
     tank_psd = 4 * BOLTZMANN * kelvin(temp_c) / rp
-    active = pair_psd / 2 + tail_psd_2f0 / math.pi ** 2
-    return 1 + active / tank_psd
+    return {"tank": 1.0,
+            "pair": pair_psd / 2 / tank_psd,
+            "tail": tail_psd_2f0 * TAIL_CONVERSION / tank_psd}
+
+
+def noise_factor(rp, temp_c, pair_psd, tail_psd_2f0):
+    """Noise factor of the tank and the active devices, the sum of noise_parts."""
+    return sum(noise_parts(rp, temp_c, pair_psd, tail_psd_2f0).values())
 
 
 def leeson_dbc(f0, offset, q, amplitude, rp, factor, temp_c):

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -213,6 +214,27 @@ def metal_spacing(layout, cell):
         figures["metal_spacing_worst_um"] = round(worst[0] * layout.dbu, 3)
         figures["metal_spacing_required_um"] = round(worst[1] * layout.dbu, 3)
     return figures
+
+
+def labels(path, cell_name=None):
+    """Text labels placed directly in the top cell, as a set of names."""
+    layout, cell = load(path, cell_name)
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                names.add(shape.text_string)
+    return names
+
+
+def subcircuit_ports(netlist_text, name):
+    """Ports of one .subckt in a SPICE netlist, with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise RuleError(f"the netlist defines no subcircuit {name}")
 
 
 def measure(path, cell_name=None):

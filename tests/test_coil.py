@@ -87,6 +87,65 @@ def test_halves_add_up_to_the_whole():
     assert 0.2 < mutual / math.sqrt(first * second) < 0.8
 
 
+# Tank straps
+def two_bar_loop(length, width, thickness, distance):
+    """Loop inductance of two parallel bars (Rosa and Grover), written out whole."""
+    size = width + thickness
+    return coil.MU0 * length / math.pi * (
+        math.log(2 * length / size) + 0.5 + size / (3 * length)
+        - math.asinh(length / distance) + math.sqrt(1 + (distance / length) ** 2)
+        - distance / length)
+
+
+def strap_loop(straps):
+    segments = coil.strap_segments(coil.PRODUCT_GEOMETRY, straps)
+    return coil.greenhouse_sum(segments).total
+
+
+def test_strap_loop_matches_two_bars():
+    straps = coil.PRODUCT_STRAPS
+    loop = strap_loop(straps)
+    expected = two_bar_loop(straps.length, straps.width, straps.thickness, straps.pitch)
+    print(f"strap loop {loop * 1e12:.3f} pH against {expected * 1e12:.3f} pH for two bars")
+    assert loop > 0
+    assert abs(loop / expected - 1) < 0.10
+
+
+def test_long_straps_approach_a_two_wire_line():
+    # per metre, (mu0 / pi) ln(d / g) with the rectangle's mean distance g = 0.2235 (w + t)
+    straps = coil.Straps(length=5e-3, width=10e-6, spacing=10e-6, thickness=2e-6)
+    loop = strap_loop(straps)
+    line = coil.MU0 / math.pi * straps.length * math.log(
+        straps.pitch / (0.2235 * (straps.width + straps.thickness)))
+    print(f"5 mm straps: {loop * 1e9:.4f} nH against a two-wire line of {line * 1e9:.4f} nH")
+    assert abs(loop / line - 1) < 0.10
+
+
+def test_straps_scale_and_add_to_the_coil():
+    base = coil.PRODUCT_STRAPS
+    doubled = coil.Straps(2 * base.length, base.width, base.spacing, base.thickness)
+    wider = coil.Straps(base.length, base.width, 3 * base.spacing, base.thickness)
+    print(f"loops: {strap_loop(base) * 1e12:.2f} pH, twice as long {strap_loop(doubled) * 1e12:.2f},"
+          f" three times the spacing {strap_loop(wider) * 1e12:.2f}")
+    assert 1.8 < strap_loop(doubled) / strap_loop(base) < 2.6
+    assert strap_loop(wider) > strap_loop(base)
+    bare = coil.lumped_coil(coil.PRODUCT_GEOMETRY).differential_inductance
+    strapped = coil.lumped_coil(coil.PRODUCT_GEOMETRY, straps=base).differential_inductance
+    print(f"coil {bare * 1e9:.4f} nH, with straps {strapped * 1e9:.4f} nH")
+    assert strapped - bare == pytest.approx(strap_loop(base), rel=0.25)
+
+
+@pytest.mark.parametrize("changes", [dict(length=0.0), dict(width=-1e-6), dict(spacing=math.nan),
+                                     dict(thickness="2e-6")],
+                         ids=lambda changes: ",".join(changes))
+def test_garbled_straps_rejected(changes):
+    values = dict(length=30e-6, width=10e-6, spacing=10e-6, thickness=2e-6)
+    values.update(changes)
+    with pytest.raises(ValueError) as error:
+        coil.Straps(**values)
+    print(f"rejected: {error.value}")
+
+
 # Loss
 def test_skin_resistance_limits():
     metal = coil.TOP_METAL2

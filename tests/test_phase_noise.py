@@ -85,14 +85,29 @@ def test_leeson_rejects_bad_inputs():
 
 
 def test_noise_factor_known_value():
-    # a pair density of 4kT/Rp gives half a unit, a tail density of pi^2 4kT/Rp one unit
+    # a pair density of 4kT/Rp gives half a unit, a tail density of 9 pi^2/16 4kT/Rp one unit
     temp = 27.0
     tank = 4 * pn.BOLTZMANN * (temp + 273.15) / 350.0
-    factor = pn.noise_factor(350.0, temp, tank, tank * math.pi ** 2)
+    tail_unit = tank * 9 * math.pi ** 2 / 16
+    factor = pn.noise_factor(350.0, temp, tank, tail_unit)
+    print(f"noise factor {factor:.6f}, parts {pn.noise_parts(350.0, temp, tank, tail_unit)}")
     assert factor == pytest.approx(2.5, rel=1e-12)
-    assert pn.noise_factor(350.0, temp, 2 * tank, tank * math.pi ** 2) == pytest.approx(3.0, rel=1e-12)
+    assert pn.noise_factor(350.0, temp, 2 * tank, tail_unit) == pytest.approx(3.0, rel=1e-12)
     with pytest.raises(ValueError):
         pn.noise_factor(350.0, temp, -tank, tank)
+
+
+def test_tail_conversion_counts_both_sidebands():
+    # fundamental 1/pi and third harmonic 1/(3 pi) add in amplitude
+    assert pn.TAIL_CONVERSION == pytest.approx((1 / math.pi + 1 / (3 * math.pi)) ** 2, rel=1e-12)
+    assert pn.TAIL_CONVERSION * math.pi ** 2 == pytest.approx(16 / 9, rel=1e-12)
+    temp = 85.0
+    tank = 4 * pn.BOLTZMANN * (temp + 273.15) / 387.0
+    parts = pn.noise_parts(387.0, temp, 1e-30, 2.94e-22)
+    print(f"tail part at the ff_hot densities: {parts['tail']:.3f}")
+    assert parts["tail"] == pytest.approx(2.94e-22 * 16 / (9 * math.pi ** 2) / tank, rel=1e-12)
+    assert parts["tail"] == pytest.approx(1.04, abs=0.02)
+    assert parts["tank"] == 1.0
 
 
 def test_tank_rp_known_value():

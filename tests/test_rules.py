@@ -129,3 +129,13 @@ def test_command_fails_on_missing_cell(cases):
     status, figures = command(cases / "lu_tie_19.gds", "--cell", "sentank_core")
     assert status != 0
     assert figures == {}
+
+
+# Port labels against the netlist
+def test_subcircuit_ports_joins_continuations():
+    text = "* core\n.SUBCKT sentank_core OUTP OUTN\n+ VSS m=1\nx1 a b c\n.ends\n"
+    ports = rules.subcircuit_ports(text, "sentank_core")
+    print(f"ports: {ports}")
+    assert ports == ["OUTP", "OUTN", "VSS"]
+    with pytest.raises(rules.RuleError):
+        rules.subcircuit_ports(text, "sentank_pair")
