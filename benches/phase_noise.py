@@ -175,6 +175,26 @@ echo "tail_psd_2f0 = $&high"
     return pn.figures(run(env, "tail_noise", deck), ("tail_psd_offset", "tail_psd_2f0"))
 
 
+def tail_share(env, code, f0):
+    """Share of the DAC's noise current near 2 f0 that reaches the pair's sources."""
+    deck = preamble(env, "Sentank phase noise: tail current into the pair") + f"""
+{tail_at_code(code)}
+rsp vdd outp 1
+rsn vdd outn 1
+xpair outp outn source 0 sentank_pair
+rsense tail source 1
+iinject 0 tail dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {2 * f0:.6g} {2 * f0:.6g}
+let share = mag(v(tail) - v(source))^2
+echo "tail_share = $&share"
+.endc
+.end
+"""
+    return pn.figures(run(env, "tail_share", deck), ("tail_share",))["tail_share"]
+
+
 def tank(env, code, f0):
     data = Path(env["SIGNOFF_DIR"]) / "tank.txt"
     deck = preamble(env, "Sentank phase noise: tank at the frozen code") + f"""
@@ -221,6 +241,7 @@ def main():
     print(f"phase_noise: frozen code {code}, amplitude {cal['cal_amp']:.4f} V, f0 {f0 / 1e9:.4f} GHz")
     pair = pair_noise(env, code, f0)
     tail = tail_noise(env, code, pair["pair_vtail"], f0)
+    share = tail_share(env, code, f0)
 
     # loaded Q from the tank alone, scaled to the Rp seen in oscillation
     f_r, rp_ac, q_ac = tank(env, code, f0)
@@ -229,11 +250,12 @@ def main():
     print(f"phase_noise: tank alone {f_r / 1e9:.4f} GHz, Rp {rp_ac:.1f} Ohm, Q {q_ac:.2f}; "
           f"in oscillation Rp {rp:.1f} Ohm, Q {q:.2f}")
 
-    parts = pn.noise_parts(rp, temp, pair["pair_psd"], tail["tail_psd_2f0"])
+    parts = pn.noise_parts(rp, temp, pair["pair_psd"], tail["tail_psd_2f0"] * share)
     factor = sum(parts.values())
     estimate = pn.leeson_dbc(f0, OFFSET, q, cal["cal_amp"], rp, factor, temp)
     print(f"phase_noise: tail noise {tail['tail_psd_offset']:.3g} A2/Hz at the offset (amplitude only, "
-          f"not counted) and {tail['tail_psd_2f0']:.3g} A2/Hz at 2 f0")
+          f"not counted) and {tail['tail_psd_2f0']:.3g} A2/Hz at 2 f0, of which {share:.3f} "
+          f"reaches the pair")
     print(f"phase_noise: noise factor {factor:.2f} from .noise of the pair and tail (an estimate), "
           f"tail counted with 16/(9 pi^2) of its density at 2 f0")
     for name, value in parts.items():
