@@ -3,7 +3,10 @@ Design review findings
 
 The plan was reviewed before any design work, by reading and hand calculation
 only. Each finding is kept below with the fix taken and the run that covers it.
-Findings N1 and N2 came from a second reading of the plan. Bench names refer to
+Findings N1 and N2 came from a second reading of the plan. Findings C1 and C2
+came from a reading of the first cut and its sign-off logs, and L1 to L5 from a
+reading of the plan's layout, model, logic bench and flow sections, by reading
+and hand calculation only. Bench names refer to
 ``signoff/sentank.toml``; a row that is not met yet stands in ``signoff/pending``.
 
 .. list-table::
@@ -108,3 +111,67 @@ Findings N1 and N2 came from a second reading of the plan. Bench names refer to
      - The port table limits the readout to 15 fF and at least 10 kOhm per
        side, and every core bench applies that load (``benches/fixture.spice``).
      - ``tuning``, ``startup``, ``core``, ``calibrate``.
+   * - C1
+     - A tail noise line at 2 f0 + df lands at f0 + df through the switching's
+       fundamental and at f0 - df through its third harmonic, and the phase
+       parts add, so the tail counts with 16/(9 pi^2), not 1/pi^2. The
+       estimate at ff_hot rose from -114.3 to -113.8 dBc/Hz.
+     - puts phase_noise_stretch at risk
+     - The factor is 16/(9 pi^2), and only the share of the DAC's noise that
+       reaches the pair's sources (0.69 at ff_hot) is counted. A 1.5 pF tail
+       capacitor was tried and rejected (doc/design_notes.md).
+     - ``tests/test_phase_noise.py`` holds the factor and the tail part at the
+       ff_hot densities; bench ``phase_noise`` prints F's three parts
+       (noise_factor_tank, _pair and _tail) at every corner.
+   * - C2
+     - The port table asked users to raise EN after the first CLK edge, a
+       limit of d_cosim and not of the logic.
+     - minor
+     - The rule moves into the bench notes, and an Icarus reset test shows what
+       the logic does with EN low at power-up.
+     - not covered yet: the reset test comes with the logic's sign-off bench,
+       which stands in ``signoff/pending`` (logic_bench).
+   * - L1
+     - A logic bench with the threshold reached at every code or at none never
+       reaches the r + 1 step, so a logic that froze r would pass.
+     - blocks the faults check
+     - The bench puts the trip between the amplitudes of codes k - 1 and k for
+       every k from 1 to 15.
+     - not covered yet: the logic bench and its planted fault stand in
+       ``signoff/pending`` (logic_bench, fault_logic_frozen_at_r).
+   * - L2
+     - C0 and G0 from an AC run with the tail off miss the pair's channel
+       capacitance and output conductance in oscillation, 0.8 to 2.2% in
+       frequency against the 1% row.
+     - puts model_frequency at risk
+     - C0 and G0 come from the drawn core in oscillation at capacitor code 0,
+       the fitting point.
+     - not covered yet: the model bench stands in ``signoff/pending``
+       (model, model_frequency).
+   * - L3
+     - A fixed capacitor drawn as two halves with swapped plates does not match
+       one schematic device, and a fault that scaled one device would scale
+       only one half.
+     - blocks lvs
+     - ``circuits/sentank_bank.spice`` writes the same two 15.97 um halves, and
+       the fixed-capacitor fault scales both in the schematic and the layout
+       script.
+     - lvs in ``signoff/sentank_core.toml``; fault fixed_cap_oversized, which
+       fails tuning_high through the extracted core.
+   * - L4
+     - About 40 pH of strap inductance in series with the tank takes about
+       54 MHz off f_max, and no check saw it.
+     - puts tuning_high at risk
+     - The bank and fixed capacitor sit at the coil ports with straps of about
+       30 um, and the coil model adds the straps to its Greenhouse sum from the
+       numbers that the layout script draws (``sentank/straps.py``).
+     - ``tests/test_coil.py`` (strap loop against two parallel bars and a long
+       two-wire line); tuning on the extracted core.
+   * - L5
+     - An extracted core with the DAC's units apart may take a whole run to 45
+       to 50 minutes.
+     - minor
+     - Units of a segment and the pair's fingers share their nets, and one
+       extracted calibration is timed against the schematic's on one machine.
+     - the run-time table in ``README.md``.
+

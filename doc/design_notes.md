@@ -35,3 +35,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Logic path in lowercase.** The phase-noise bench first named the compiled logic by its absolute path in the d_cosim model line. ngspice lowercases a .model line, so in a folder with capitals Icarus found no file and the calibration never ran. The bench now copies the compiled logic beside its deck and names it by a relative lowercase path.
 
 **Icarus testbench.** In Icarus 13, `$isunknown` on a concatenation gave wrong answers, so the testbench checks a packed copy of the outputs. A start time exactly on a clock edge raced DONE one edge early, so the testbench starts EN between edges.
+
+## Phase-noise stretch after the tail correction
+
+**Tail noise undercounted.** The first estimate converted the tail's noise near 2 f0 with 1/pi^2, as if only the fundamental of the pair's switching carried it to the carrier. The third harmonic carries it to the other sideband, and the two phase parts add, so the factor is 16/(9 pi^2). With it the estimate at ff_hot and capacitor code 0 fell from -114.3 to -113.83 dBc/Hz (`signoff sim signoff/sentank.toml phase_noise --corner ff_hot --samples 0`), and the stretch row missed by 0.17 dB.
+
+**Attempt 1, the DAC's own shunt.** The tail noise was taken as the DAC's short-circuit current, all of it reaching the pair. The DAC's output node carries the switch junctions, which take part of that current near 2 f0. An AC run of the DAC, the pair at its bias and a 1 Ohm sense between them now gives the share that reaches the pair's sources, 0.69 at ff_hot. The estimate became -114.21 dBc/Hz with F = 4.31 (tank 1, pair 2.59, tail 0.72), and the stretch row is met on the schematic. This was kept.
+
+**Attempt 2, a tail capacitor.** A 1.5 pF cap_cmim from the tail node to ground cut the tail's part to 0.13 and gave -114.49 dBc/Hz at ff_hot. It also raised the tank Rp seen in oscillation from 391 to 445 Ohm, because the pair now draws its tail current in narrower pulses, so code 0 already reached the threshold at ff_hot (HIGH raised, 0.653 V left uncontrolled) and core_rp_top (440 Ohm at most) would fail. It also took 0.8% off the frequency at capacitor code 0, which tuning_high cannot spare at ss_cold. The capacitor was not adopted.
+
