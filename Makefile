@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid coil test signoff check calibrate clean
+.PHONY: all setup rtl gmid coil layout extract layout-plot test signoff check calibrate clean
 
-all: rtl gmid coil
+all: rtl gmid coil extract
 
-# install the Python packages the tests use
+# install the Python packages the tests and the layout use
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest gdstk
 
 # compile the calibration logic for d_cosim
 rtl: build/rtl/sentank_cal.vvp
@@ -27,6 +27,20 @@ gmid:
 coil:
 	mkdir -p build/coil
 	$(PYTHON) -m sentank.coil --emit build/coil/sentank_coil.spice
+
+# core layout from the kit's PCells, checked by signoff/sentank_core.toml
+layout:
+	$(PYTHON) layout/sentank_core.py
+
+# core netlist that every bench simulates: Magic's extraction through signoff,
+# with the fingers of each device merged back into one
+extract: layout
+	signoff extract layout/magic.toml sentank_core
+	$(PYTHON) -m sentank.extraction build/extracted/sentank_core.spice build/core/sentank_core.spice
+
+# picture of the core layout for the documents
+layout-plot: layout
+	$(PYTHON) doc/plot_layout.py
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,138 @@
+"""Parallel-finger merge of the extracted core."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise ExtractionError(f"unreadable number {text!r}")
+    try:
+        return float(match.group(1)) * SCALE[match.group(2).lower()]
+    except ValueError:
+        raise ExtractionError(f"unreadable number {text!r}") from None
+
+
+def parse_mos(line):
+    """Name, nodes, model and parameters of one MOS instance line, or None."""
+    words = line.split()
+    models = [index for index, word in enumerate(words) if word in MOS_MODELS]
+    if not words or not words[0].upper().startswith("X") or not models:
+        return None
+    if models[0] != 5:
+        raise ExtractionError(f"a MOS line needs four nodes: {line.strip()!r}")
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise ExtractionError(f"unreadable MOS parameter {word!r} in {line.strip()!r}")
+        key, text = word.split("=", 1)
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ExtractionError(f"MOS line without {key}: {line.strip()!r}")
+    return words[0], words[1:5], words[5], parameters
+
+
+def merge(text):
+    """Merge MOS fingers that share every node, model and length; drop shorted dummies.
+
+    Returns the new netlist text and a count of (fingers read, devices written,
+    dummies dropped). Drain and source may be swapped between fingers, and
+    their junction areas and perimeters follow the orientation of the first.
+    """
+    lines = text.splitlines()
+    groups = {}
+    order = []
+    kept = []
+    read = dropped = 0
+    subckt = ends = False
+    for line in lines:
+        lowered = line.strip().lower()
+        subckt |= lowered.startswith(".subckt")
+        ends |= lowered.startswith(".ends")
+        device = parse_mos(line)
+        if device is None:
+            kept.append(line)
+            continue
+        read += 1
+        name, (drain, gate, source, bulk), model, parameters = device
+        if drain == gate == source:
+            dropped += 1
+            continue
+        swapped = (source, drain) < (drain, source)
+        channel = (source, drain) if swapped else (drain, source)
+        key = (model, parameters["l"], gate, bulk, channel)
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": (channel[0], gate, channel[1], bulk),
+                           "count": 0, "sums": dict.fromkeys(SUMMED, 0.0), "extra": {}}
+            order.append(key)
+            kept.append(key)
+        group = groups[key]
+        group["count"] += int(round(value(parameters.get("ng", "1"))))
+        for item in SUMMED:
+            source_item = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) \
+                if swapped else item
+            group["sums"][item] += value(parameters.get(source_item, "0"))
+        for item, text_value in parameters.items():
+            if item not in SUMMED and item not in ("l", "ng"):
+                group["extra"][item] = text_value
+    if not subckt or not ends:
+        raise ExtractionError("the netlist holds no complete .subckt")
+    if read == 0:
+        raise ExtractionError("the netlist holds no MOS device")
+
+    out = []
+    for entry in kept:
+        if isinstance(entry, str):
+            out.append(entry)
+            continue
+        group = groups[entry]
+        sums = group["sums"]
+        words = [group["name"], *group["nodes"], entry[0],
+                 f"w={sums['w'] * 1e6:.6g}u", f"l={entry[1]}", f"ng={group['count']}",
+                 f"ad={sums['ad'] * 1e12:.6g}p", f"as={sums['as'] * 1e12:.6g}p",
+                 f"pd={sums['pd'] * 1e6:.6g}u", f"ps={sums['ps'] * 1e6:.6g}u"]
+        words += [f"{item}={text_value}" for item, text_value in sorted(group["extra"].items())]
+        out.append(" ".join(words))
+    return "\n".join(out) + "\n", (read, len(order), dropped)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sentank.extraction",
+                                     description="merge parallel MOS fingers of an extracted netlist")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    args = parser.parse_args(argv)
+    source = Path(args.source)
+    try:
+        if not source.is_file():
+            raise ExtractionError(f"{source} does not exist")
+        text, (read, written, dropped) = merge(source.read_text())
+    except ExtractionError as error:
+        print(f"extraction: failed: {error}", file=sys.stderr)
+        return 1
+    target = Path(args.target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    header = (f"* Generated by `python3 -m sentank.extraction {source} {target}` from Magic's\n"
+              f"* extraction: {read} MOS fingers merged into {written} devices, {dropped} shorted"
+              f" dummies dropped.\n")
+    target.write_text(header + text)
+    print(f"extraction: {read} MOS fingers, {written} devices written, {dropped} shorted dummies dropped")
+    print(f"extraction: wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
