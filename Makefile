@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid coil layout extract layout-plot test signoff check calibrate clean
+.PHONY: all setup rtl gmid coil layout extract layout-plot test signoff check calibrate crossings clean
 
 all: rtl gmid coil extract
 
@@ -57,6 +57,32 @@ check: test signoff
 # main job: calibrate the whole circuit at typical and print its figures
 calibrate: setup all
 	signoff sim signoff/sentank.toml calibrate --corner tt --samples 0
+
+# Crossed corners, outside CI's whole runs. Each bench runs its crossings in
+# turn, because signoff sim empties the bench's folder on every run.
+CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_cold_passives_bcs ff_hot_passives_wcs
+CROSSING_BENCHES := startup tuning comparator core detector dac bank
+CALIBRATE_CORNER ?= ss_cold_passives_bcs
+
+# run the block benches two at a time, then one calibration at the closest crossing;
+# a missed row or a run that prints no figure fails the target, with every log kept
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j2 $(CROSSING_BENCHES:%=crossing-%) || status=1; \
+	$(MAKE) --no-print-directory crossing-calibrate CROSSINGS=$(CALIBRATE_CORNER) || status=1; \
+	grep -h "^row " build/crossings/*.log; \
+	exit $$status
+
+# run one bench at each named crossing and keep its log
+crossing-%:
+	@test -n "$(strip $(CROSSINGS))" || { echo "crossings: no crossing named for $*"; exit 1; }
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "signoff sim corners/crossings.toml $* --corner $$corner --samples 0"; \
+	  signoff sim corners/crossings.toml $* --corner $$corner --samples 0 \
+	    > build/crossings/$*.$$corner.log 2>&1 || { echo "crossings: $* at $$corner failed or missed a row"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -18,11 +18,12 @@ xrb B SWB VSS rhigh w=0.5u l=18u
 * Four binary bits of equal units and the fixed part of the tank. BANK0 is the LSB.
 .subckt sentank_bank OUTP OUTN BANK0 BANK1 BANK2 BANK3 BANKB0 BANKB1 BANKB2 BANKB3 VSS
 
-* Fixed tank capacitor, sized at tt for the top of the band. Two equal halves
-* with their plates swapped give each tank node the same bottom-plate load;
-* 15.97 um squares keep the area and edge of one 22.6 um square (770 fF).
-xfixp OUTP OUTN cap_cmim w=15.97u l=15.97u
-xfixn OUTN OUTP cap_cmim w=15.97u l=15.97u
+* Fixed tank capacitor, 698 fF. Two equal halves with their plates swapped
+* give each tank node the same bottom-plate load. The halves were 15.97 um
+* until the extracted core with its straps read 3.65 GHz at ss_cold with
+* every bit off; 15.2 um centres the band between ss_cold and ff_hot.
+xfixp OUTP OUTN cap_cmim w=15.2u l=15.2u
+xfixn OUTN OUTP cap_cmim w=15.2u l=15.2u
 
 * bit 0, 1 unit
 xbit0_1 OUTP OUTN BANK0 BANKB0 VSS sentank_bank_unit

@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
 
-FIXED_SIDE = 15.97
+FIXED_SIDE = 15.2
 
 STRAP_LENGTH = straps.LENGTH * 1e6
 STRAP_WIDTH = straps.WIDTH * 1e6

@@ -44,3 +44,23 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Attempt 2, a tail capacitor.** A 1.5 pF cap_cmim from the tail node to ground cut the tail's part to 0.13 and gave -114.49 dBc/Hz at ff_hot. It also raised the tank Rp seen in oscillation from 391 to 445 Ohm, because the pair now draws its tail current in narrower pulses, so code 0 already reached the threshold at ff_hot (HIGH raised, 0.653 V left uncontrolled) and core_rp_top (440 Ohm at most) would fail. It also took 0.8% off the frequency at capacitor code 0, which tuning_high cannot spare at ss_cold. The capacitor was not adopted.
 
+## Layout and extraction
+
+**Layout script out of memory.** The cap_cmim PCell has no Activ, so a size read from its Activ box was the width of an empty box, and the script drew an enormous TopVia2 array. The bank capacitor side is now the constant 8.4 um.
+
+**Vias on narrow strips.** Via1 and Via2 found no room on 0.26 um source and drain strips with the general 0.06 um via margin. The margin across a strip is now 0.03 um, and the 0.05 um end cap is kept along it.
+
+**Contact bars in the tie ring.** Overlapping tie pieces merged their contacts into bars (ContBar and Metal1 notch errors). The ring pieces and tie rows now keep 0.5 um apart and join on Metal1 only.
+
+**TopVia2 and TopMetal2 errors on the straps.** Two via arrays overlapped on a strap, and a fixed-capacitor bridge nearly touched a band plate. Each strap now carries one TopMetal2 column with a single via array, and the plates and bridges end inside it.
+
+**Spacing in the bank.** TopMetal1 kept 1.42 um between a strap and the first capacitor column against a 1.64 um minimum, and two Metal3 lines in the band of bits 0 and 1 were 0.2 um apart. The columns moved out by 0.3 um and the row pitch grew from 0.6 to 0.65 um.
+
+**Bias lines shorted in LVS.** BANKB1 was shorted to BANKB2 and BANKB3 because the bias joins started from a running maximum of 0 rather than minus infinity and ran up to the top edge. The script now starts from minus infinity.
+
+**Straps longer than planned.** The fixed-capacitor halves are stacked on the axis between the straps so that both tank nodes are wired alike, which makes the bank zone about 41 um tall. The straps became 53 um long at a 23 um spacing, a loop of 44 pH that the coil model now adds to its Greenhouse sum (sentank/straps.py). Their 0.19 Ohm is not in the coil model, because with it the coil can no longer be derated to a flat Q of 10; layout/README.md estimates that it lowers the tank Q from 10 to about 9.7.
+
+**Extracted core too slow.** Magic writes every finger as a device of its own, so the extracted core held 377 MOS devices (76 of them shorted dummies) against 28 in the schematic, and the core bench took 261 CPU seconds at tt against 64 after the fix. sentank/extraction.py merges the fingers that share all their nets back into one device of as many fingers, with their junction areas and perimeters summed, and drops the shorted dummies. The sign-off configurations name the merged netlist as the core's extraction, and every parasitic capacitor is kept. Note that the two forms do not simulate alike: the kit's PSP model gives a 9-finger bank switch, off, 14.8 fF of drain capacitance as one device of 9 fingers and 21.2 fF as 9 devices of one finger, because it counts each lone finger's gate edge and overlap in full. The merged form is the one that the schematic and the kit's own multi-finger formulas use, and the core bench's Rp at tt moves from 366.7 (single fingers) to 373.0 Ohm (merged).
+
+**f_max below the limit after extraction.** With the straps in the coil model and the extracted core, every bit off gave 3.653 GHz at ss_cold (`signoff sim signoff/sentank.toml tuning --corner ss_cold --samples 0`), under the 3.7 GHz of tuning_high. The fixed capacitor halves shrank from 15.97 to 15.2 um in the schematic and the layout script together (770 to 698 fF), which gave 3.768 GHz at ss_cold and 3.237 GHz with every bit on at ff_hot.
+
