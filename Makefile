@@ -10,7 +10,7 @@ all: rtl gmid coil extract
 
 # install the Python packages the tests and the layout use
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest gdstk
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest gdstk klayout
 
 # compile the calibration logic for d_cosim
 rtl: build/rtl/sentank_cal.vvp

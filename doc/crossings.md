@@ -29,9 +29,7 @@ Every run is one call of the form below, and you can repeat any of them by hand:
 signoff sim corners/crossings.toml BENCH --corner CROSSING --samples 0
 ```
 
-The logs go to build/crossings/. BENCH.CROSSING.log holds the output of `signoff sim`, and BENCH.CROSSING.run.sp and BENCH.CROSSING.run.log hold the deck and its ngspice log. build/crossings/summary.md holds the tables below.
-
-The target fails when a run prints fewer figures than its bench should, when `signoff sim` exits with an error, or when the summary disagrees with the verdict of `signoff sim`. A missed row does not stop the target. It is marked missed in the summary.
+The logs go to build/crossings/ as BENCH.CROSSING.log, the output of `signoff sim` with every row's verdict, and the target prints every verdict line at the end. The target fails when a run fails, prints no figure for a row or misses a row, and it still runs every other crossing first.
 
 ## Results
 
@@ -72,6 +70,17 @@ The closest value of each row is given below with its distance to the limit.
 | core_rp_bottom | 255.4 Ohm | 60 Ohm | ss_lv_hot |
 | cal_amplitude | 0.5886 V | 89 mV | ss_cold_passives_bcs, capacitor code 15 |
 | cal_freeze | 365.2 ns | 135 ns | ss_cold_passives_bcs, capacitor code 15 |
+
+## Tuning on the extracted core
+
+The drawn core changed two things that move the band: the coil model now carries the tank straps (44 pH), and the benches simulate the extracted core with the fixed capacitor shrunk from 15.97 to 15.2 um halves. Tuning was therefore run again at the two crossings that came closest, on the extracted core at commit a178d6c, with `signoff sim corners/crossings.toml tuning --corner CROSSING --samples 0`.
+
+| row | limit | ss_cold_passives_bcs | ff_hot_passives_wcs |
+|---|---|---|---|
+| tuning_low | at most 3.3 GHz | 3.268 | 2.977 |
+| tuning_high | at least 3.7 GHz | 4.019 | 3.724 |
+
+Both rows are met there, by 32 MHz (tuning_low) and 24 MHz (tuning_high). The other benches were not run again at the crossings on the extracted core.
 
 ## Notes on the results
 
