@@ -153,7 +153,7 @@ and hand calculation only. Bench names refer to
        one schematic device, and a fault that scaled one device would scale
        only one half.
      - blocks lvs
-     - ``circuits/sentank_bank.spice`` writes the same two 15.97 um halves, and
+     - ``circuits/sentank_bank.spice`` writes the same two 15.2 um halves, and
        the fixed-capacitor fault scales both in the schematic and the layout
        script.
      - lvs in ``signoff/sentank_core.toml``; fault fixed_cap_oversized, which

@@ -20,57 +20,78 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sentank.toml` on the schematic (transistors with estimated wire loads, coil from the coil model), over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). None comes from an extracted layout or from the Verilog-A model yet, because neither exists. The worst value is given with its corner.
+Every figure below comes from one whole `signoff run signoff/sentank.toml`, inside `.ci/run` on a clean clone of commit 6bf232e, over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, and the calibration and tank runs of phase_noise. The coil, the switch drivers, the bias mirror, the detector and the comparator are schematic (transistors, with estimated route loads between the drivers and the core), and signoff prints "on the schematic" for that reason. None of the figures comes from the Verilog-A model, which is not built yet. The worst value is given with its corner.
 
-| row | limit | worst | corner | range over corners | bench |
+| row | limit | worst | corner | range over corners | bench | source |
+|---|---|---|---|---|---|---|
+| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.596 V | tt | 0.596 to 0.631 V | calibrate | extracted core |
+| cal_amplitude | 0.5 to 0.75 V | 0.570 V | ss_cold | 0.570 to 0.631 V | calibrate | extracted core |
+| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.567 V | tt, sample 4 | 0.567 to 0.657 V | calibrate | extracted core |
+| cal_freeze | at most 500 ns | 405 ns | ss_cold | 365 to 405 ns | calibrate | extracted core |
+| startup | at most 150 ns | 8.5 ns | ss_cold | 4.1 to 8.5 ns | startup | extracted core |
+| tuning_low | at most 3.3 GHz | 3.237 GHz | ff_hot | 2.997 to 3.237 GHz | tuning | extracted core |
+| tuning_high | at least 3.7 GHz | 3.768 GHz | ss_cold | 3.768 to 3.969 GHz | tuning | extracted core |
+| pushing | at most 60 MHz/V | 43.1 MHz/V | ss_cold | 26.9 to 43.1 MHz/V | pushing | extracted core |
+| supply_current | at most 6 mA | 3.45 mA | tt | 2.61 to 3.45 mA | calibrate | extracted core |
+| phase_noise (an estimate) | at most -110 dBc/Hz | -113.96 dBc/Hz | ff_hot | -115.19 to -113.96 dBc/Hz | phase_noise | extracted core, schematic pair and DAC for `.noise` |
+| phase_noise_stretch (an estimate) | at most -114 dBc/Hz | -113.96 dBc/Hz | ff_hot | missed by 0.04 dB, gates nothing | phase_noise | as above |
+| model_frequency | at most 1% | not built | | | | |
+| logic_bench, logic_reset | 0 | not built | | | | |
+| flow_setup, flow_hold, flow_route | slack at least 0, no violation | not built | | | | |
+
+The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. The bench calibrates at capacitor code 0, takes the tank's loaded Q from an AC run at the frozen code (scaled to the Rp seen in oscillation), the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias. The tail's noise near 2 f0 counts with 16/(9 pi^2) of its density, because it reaches both sidebands of the carrier through the fundamental and the third harmonic of the pair's switching, and only the share that reaches the pair's sources past the DAC's own output capacitance is counted (0.70 at ff_hot). The bench prints the noise factor's three parts: at ff_hot they were 1 (tank), 2.53 (pair) and 0.70 (tail). Tail noise at the 1 MHz offset, which only modulates the amplitude of a symmetric pair, is left out. The stretch row misses by 0.04 dB on the extracted core. A tail capacitor that would win it back was tried and rejected (doc/design_notes.md).
+
+The block benches hold rows of the project's own, from the same run. The bank, dac, detector and comparator benches run their blocks' schematics. The core rows also stand in signoff/sentank_core.toml, on the extracted core.
+
+| row | limit | worst | corner | bench | source |
 |---|---|---|---|---|---|
-| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.596 V | tt | 0.596 to 0.609 V | calibrate |
-| cal_amplitude | 0.5 to 0.75 V | 0.583 V | ss_cold | 0.583 to 0.637 V | calibrate |
-| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.565 V | ff_hot, sample 2 | 0.565 to 0.648 V | calibrate |
-| cal_freeze | at most 500 ns | 405 ns | tt | 355 to 405 ns | calibrate |
-| startup (schematic core) | at most 150 ns | 8.8 ns | ss_cold | 3.8 to 8.8 ns | startup |
-| tuning_low (schematic core) | at most 3.3 GHz | 3.254 GHz | ff_hot | 3.005 to 3.254 GHz | tuning |
-| tuning_high (schematic core) | at least 3.7 GHz | 3.826 GHz | ss_cold | 3.826 to 4.049 GHz | tuning |
-| pushing | at most 60 MHz/V | 50.6 MHz/V | ss_cold | 33.2 to 50.6 MHz/V | pushing |
-| supply_current | at most 6 mA | 3.67 mA | tt | 2.61 to 3.67 mA | calibrate |
-| phase_noise (an estimate) | at most -110 dBc/Hz | -114.3 dBc/Hz | ff_hot | -115.6 to -114.3 dBc/Hz | phase_noise |
-| phase_noise_stretch (an estimate) | at most -114 dBc/Hz | -114.3 dBc/Hz | ff_hot | met, gates nothing | phase_noise |
-| model_frequency | at most 1% | not built | | | |
-| logic_bench, logic_reset | 0 | not built | | | |
-| flow_setup, flow_hold, flow_route | slack at least 0, no violation | not built | | | |
+| bank_q, lowest bank Q at 3.1 GHz | at least 40 | 77.6 | ss_cold | bank | schematic bank |
+| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.14% | ff_hot | dac | schematic DAC |
+| detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.6 ns | ss_cold | detector | schematic |
+| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.608 V | ff_hot | comparator | schematic |
+| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.54 ns | ss_cold | comparator | schematic |
+| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 401 Ohm | ss_cold | core | extracted core |
+| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 195 Ohm | 277 Ohm | ss_cold | core | extracted core |
+| lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 14.45 um) | | rules | layout |
+| wide_metal_spacing (signoff/sentank_core.toml) | 0 | 0 | | rules | layout |
 
-The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. The bench calibrates at capacitor code 0, takes the tank's loaded Q from an AC run at the frozen code (scaled to the Rp seen in oscillation), the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias. Tail noise at the 1 MHz offset, which only modulates the amplitude of a symmetric pair, is left out.
+The same run passed DRC, LVS and extraction of the core (SIGNOFF PASS for signoff/sentank_core.toml), and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core, and one cross-coupling connection left open in the layout script fails LVS.
 
-The block benches hold rows of the project's own, from the same run.
-
-| row | limit | worst | corner | bench |
-|---|---|---|---|---|
-| bank_q, lowest bank Q at 3.1 GHz | at least 40 | 79.6 | ss_cold | bank |
-| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.14% | ff_hot | dac |
-| detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.6 ns | ss_cold | detector |
-| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.608 V | ff_hot | comparator |
-| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.54 ns | ss_cold | comparator |
-| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 385 Ohm | ss_cold | core |
-| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 195 Ohm | 266 Ohm | ss_cold | core |
+The block benches and startup and tuning were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings`). Every row was met there. doc/crossings.md gives the figures and says which ran on the schematic and which on the extracted core.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, except phase_noise, a command that runs its own decks. The CPU times are from one run of each at tt, one ngspice thread each. The whole `signoff run` of the results above took 21 minutes on 8 cores, with 21 calibrations (three corners and six mismatch seeds at each).
+Each bench is a plain ngspice deck in benches/, except phase_noise, a command that runs its own decks, and rules, a command that measures the core's GDS. The CPU times are from single `signoff sim ... --samples 0` runs on one 8-core machine, one ngspice thread each, with other runs sharing the machine, so they are only good to about 20%.
 
-| bench | what it runs | figures | CPU at tt |
+| bench | what it runs | figures | CPU |
 |---|---|---|---|
-| startup | coil, core, bias, detector and comparator at tail code 1000, EN edge at capacitor codes 0 and 15 | t90_ns | 78 s |
-| tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 44 s |
-| calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0 | freeze_ns, amp_v, idd_ma (each twice) | 285 s |
-| pushing | calibration at capacitor code 0, then the supply 50 mV below and above its corner value | mhz_per_v | 216 s |
-| phase_noise | calibration at capacitor code 0, AC of the tank, `.noise` of the pair and tail | pn_1mhz_dbc (an estimate) | 183 s |
-| bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | 1 s |
-| dac | the DAC into the pair, code 1000 to 1100 | settle_err_pct | 3 s |
-| detector | the detector driven by a stepped 3.5 GHz tank signal | settle_up_ns, settle_down_ns, trip_amp_v | 6 s |
-| comparator | detector, replica and StrongARM on a slow amplitude ramp | trip_amp_v, decide_ns | 50 s |
-| core | coil, core, detector and readout in oscillation at tail code 1000 | rp_cap0_ohm, rp_cap15_ohm | 20 s |
+| startup | coil, core, bias, detector and comparator at tail code 1000, EN edge at capacitor codes 0 and 15 | t90_ns | 208 s (ss_cold) |
+| tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 118 s (ss_cold) |
+| calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0 | freeze_ns, amp_v, idd_ma (each twice) | 710 s (ss_cold) |
+| pushing | calibration at capacitor code 0, then the supply 50 mV below and above its corner value | mhz_per_v | 476 s (ss_cold) |
+| phase_noise | calibration at capacitor code 0, AC of the tank, `.noise` of the pair and tail, and the tail's share into the pair | pn_1mhz_dbc (an estimate) | 525 s (ff_hot) |
+| bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | about 1 s |
+| dac | the DAC into the pair, code 1000 to 1100 | settle_err_pct | a few seconds |
+| detector | the detector driven by a stepped 3.5 GHz tank signal | settle_up_ns, settle_down_ns, trip_amp_v | a few seconds |
+| comparator | detector, replica and StrongARM on a slow amplitude ramp | trip_amp_v, decide_ns | under a minute |
+| core | coil, core, detector and readout in oscillation at tail code 1000 | rp_cap0_ohm, rp_cap15_ohm | 65 s (tt) |
+| rules | LU.b and wide-metal spacing on build/layout/sentank_core.gds | lu_b_violations, metal_spacing_violations | under 1 s |
 
 Every bench that runs the core loads it with the detector and with the readout at its largest allowed load (benches/fixture.spice). Clocks and enables come through 50 Ohm with 200 ps edges, static codes through 1 kOhm, IREF from a current source with 1 MOhm across it, and VREF through 2 kOhm. Ngspice's devices are silent in a transient, so a 1 fF imbalance in the readout load seeds start-up at about the tank's own kT/C noise.
+
+## Run time
+
+The extracted core costs CPU time in every bench that instantiates it. The table compares the extracted core with the schematic one, each pair measured on the same machine.
+
+| run | schematic core | extracted core | ratio |
+|---|---|---|---|
+| calibrate at ss_cold, CPU (user and system) | 614 s | 710 s | 1.16 |
+| core bench at tt, CPU, Magic's netlist with every finger a device | | 261 s | |
+| core bench at tt, CPU, fingers merged (what the benches use) | | 65 s | |
+| whole sign-off on 8 cores, CPU | 213 min | 306 min | 1.44 |
+| whole sign-off on 8 cores, wall | 29.5 min | 44.6 min | 1.51 |
+
+The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
 
 ## Ports
 
@@ -126,13 +147,13 @@ Only capacitance is extracted. The hand estimate of the tank straps (53 um long,
 
 You need the machine's tools: ngspice 45 with its XSPICE code models, Icarus Verilog, the SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff`, and its last line is the verdict: only SIGNOFF PASS is signed off.
 
-Run the main job, a whole-circuit calibration at the typical corner (about five CPU minutes), with:
+Run the main job, one whole-circuit calibration at the typical corner with no mismatch sample, with:
 
 ```
 make calibrate
 ```
 
-It builds the logic, the gm/ID tables and the coil netlist, and prints the freeze time, amplitude and supply current for capacitor codes 15 and 0.
+It builds the logic, the gm/ID tables, the coil netlist and the extracted core, and prints the freeze time, amplitude and supply current for capacitor codes 15 and 0. It took 737 CPU seconds (12.8 minutes of wall time) on an 8-core machine on which the whole CI run was going on beside it.
 
 Pass the tests with:
 
@@ -140,8 +161,8 @@ Pass the tests with:
 make check
 ```
 
-It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole sign-off run takes about half an hour on 8 cores.
+It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 45 minutes on 8 cores (see Run time).
 
 ## What is open
 
-Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. The Verilog-A model, the logic's sign-off bench and flow, the core layout with its extraction, the datasheet and three of the planted faults come later. The design review table is in doc/design_review.rst and the failures met on the way are in doc/design_notes.md.
+Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. The Verilog-A model, the logic's sign-off bench and flow, the datasheet and two of the planted faults (bank bits swapped, logic frozen at r) come later. The stretch row phase_noise_stretch is missed by 0.04 dB on the extracted core and gates nothing. The design review table is in doc/design_review.rst and the failures met on the way are in doc/design_notes.md.

@@ -11,7 +11,7 @@ The cell is symmetric about the vertical axis, with OUTP on the left and OUTN on
 | zone, top to bottom | contents |
 |---|---|
 | bank | 15 bank units in four bands. Each unit straddles the axis: its OUTP capacitor sits left of the OUTP strap, its OUTN capacitor mirrored on the right, and its switch in the middle under the straps, joined to the two bottom plates by Metal4 tracks. The bias resistors lie under the capacitors. Bits 3 fill the top and bottom bands, bit 2 the second band, bits 1 and 0 the third |
-| fixed capacitor | the two 15.97 um halves stacked on the axis between the straps. Each bottom plate runs on Metal5 under the other node's strap and meets it through TopVia1, and each top plate reaches its own strap on TopMetal2 |
+| fixed capacitor | the two 15.2 um halves stacked on the axis between the straps. Each bottom plate runs on Metal5 under the other node's strap and meets it through TopVia1, and each top plate reaches its own strap on TopMetal2 |
 | pair | two rows of eight 16 um units (four fingers of 4 um), ABAB in the lower row and BABA in the upper row, with a shorted dummy at each row end. The drains and the crossed gates meet on four buses of equal length between the rows, each node once on Metal3 and once on Metal4 |
 | tail DAC | 26 units of 12 um by 0.5 um in two rows of 13, in a ring of 34 shorted dummies. Each segment is placed in pairs of units mirrored through the array centre, so every segment has its centroid there. The segment switches are split in halves, one on each side of the array |
 
@@ -31,4 +31,4 @@ Only capacitance is extracted, so the straps' resistance and inductance are esti
 
 The loop adds 3% to the coil's differential 1.446 nH, which lowers the frequency by about 1.5%, so the straps must stay in the coil model's Greenhouse sum. Their 0.19 Ohm, with a Q of 5 at 3.5 GHz, adds to the coil's 3.2 Ohm series loss at Q = 10 and lowers the tank Q from 10 to about 9.7. Because the bank and the fixed capacitor tap the straps near the ports, most of the capacitive current flows through only part of the strap, so these figures are an upper bound.
 
-The straps are longer than the 30 um first planned, because the fixed capacitor halves are stacked between the straps to keep both tank nodes' wiring mirrored. That also sets the spacing to 23 um, which leaves room for the fixed capacitor at 19.56 um under the planted fault.
+The straps are longer than the 30 um first planned, because the fixed capacitor halves are stacked between the straps to keep both tank nodes' wiring mirrored. That also sets the spacing to 23 um, which leaves room for the fixed capacitor at 18.62 um under the planted fault (19.56 um while the halves were 15.97 um).
