@@ -26,7 +26,8 @@ def main():
     # check that every port of the extracted core is labelled in this GDS
     try:
         ports = rules.subcircuit_ports(Path(netlist).read_text(), CELL)
-        missing = [port for port in ports if port not in rules.labels(path, CELL)]
+        labelled = rules.labels(path, CELL)
+        missing = [port for port in ports if port not in labelled]
         if missing:
             raise rules.RuleError(f"ports not labelled in the top cell: {', '.join(missing)}")
         print(f"rules: {len(ports)} ports of the extracted {CELL} are labelled in {LAYOUT}")

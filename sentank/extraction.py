@@ -49,8 +49,10 @@ def merge(text):
     """Merge MOS fingers that share every node, model and length; drop shorted dummies.
 
     Returns the new netlist text and a count of (fingers read, devices written,
-    dummies dropped). Drain and source may be swapped between fingers, and
-    their junction areas and perimeters follow the orientation of the first.
+    dummies dropped). Drain and source may be swapped between fingers. The
+    merged device takes the channel node that sorts first as its drain, and
+    each finger's junction areas and perimeters are added on the side they
+    belong to.
     """
     lines = text.splitlines()
     groups = {}
