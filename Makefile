@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid coil layout extract layout-plot test signoff check calibrate crossings clean
+.PHONY: all setup rtl model gmid coil layout extract layout-plot test signoff check calibrate crossings clean
 
-all: rtl gmid coil extract
+all: rtl model gmid coil extract
 
 # install the Python packages the tests and the layout use
 setup:
@@ -18,6 +18,13 @@ rtl: build/rtl/sentank_cal.vvp
 build/rtl/sentank_cal.vvp: rtl/sentank_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# compile the oscillator's Verilog-A model for ngspice
+model: build/model/sentank_osc.osdi
+
+build/model/sentank_osc.osdi: model/sentank_osc.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # gm/ID tables from the kit's models
 gmid:
