@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl model gmid coil layout extract layout-plot test signoff check calibrate crossings clean
+.PHONY: all setup rtl model gmid coil layout extract layout-plot flow test signoff check calibrate crossings clean
 
 all: rtl model gmid coil extract
 
@@ -48,6 +48,10 @@ extract: layout
 # picture of the core layout for the documents
 layout-plot: layout
 	$(PYTHON) doc/plot_layout.py
+
+# logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	sh flow/run.sh
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
