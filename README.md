@@ -101,7 +101,7 @@ The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 1
 | OUTP, OUTN | analog | tank nodes at the VDD common mode. The readout input may load each side with at most 15 fF and at least 10 kOhm to an AC ground; every core bench applies that load |
 | IREF | analog in | 20 uA sunk by the chip's bias block, always on |
 | VREF | analog in | 0.75 V from the chip's bias block, about 2 kOhm source impedance |
-| EN | digital in | enables the tail and starts a calibration; low resets the logic. Raise it after the first CLK edge |
+| EN | digital in | enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running, so hold it low while the supply comes up |
 | CLK | digital in | 20 MHz calibration clock |
 | CAP[3:0] | digital in | capacitor code; 0 gives the highest frequency |
 | CODE[3:0] | digital out | tail code, frozen after the search |
