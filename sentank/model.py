@@ -1,0 +1,198 @@
+"""Sentank oscillator model: waveform measures and parameters."""
+
+import math
+
+# Relative spread allowed between the time steps of one waveform
+STEP_TOLERANCE = 1e-3
+
+# Fewest rising crossings that a frequency is fitted to
+MIN_CROSSINGS = 20
+
+
+def read_waveforms(text, count):
+    """Read ngspice wrdata output of count vectors: one shared time column and the values."""
+    times = []
+    columns = [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"line {number} is not numeric: {line.strip()!r}") from None
+        if len(fields) != 2 * count:
+            raise ValueError(f"line {number} has {len(fields)} fields, expected {2 * count}")
+        if not all(math.isfinite(field) for field in fields):
+            raise ValueError(f"line {number} is not finite: {line.strip()!r}")
+        if any(fields[2 * k] != fields[0] for k in range(count)):
+            raise ValueError(f"line {number} has unequal time columns")
+        times.append(fields[0])
+        for k in range(count):
+            columns[k].append(fields[2 * k + 1])
+    if len(times) < 2:
+        raise ValueError("no waveform in the data")
+    return times, columns
+
+
+def uniform_step(times):
+    """The time step of a waveform sampled at one fixed step."""
+    steps = [b - a for a, b in zip(times, times[1:])]
+    if not steps or min(steps) <= 0:
+        raise ValueError("times must rise")
+    step = sum(steps) / len(steps)
+    if max(abs(s / step - 1) for s in steps) > STEP_TOLERANCE:
+        raise ValueError(f"steps range from {min(steps):.4g} to {max(steps):.4g} s, not one fixed step")
+    return step
+
+
+def trapezoidal_frequency(apparent, step):
+    """Frequency of a sinusoid that trapezoidal integration at a fixed step shows as apparent.
+
+    The rule advances a lossless resonance by 2 atan(w h / 2) a step rather
+    than w h, so the waveform runs slow by about (w h)^2 / 12 (0.5% at 3.9 GHz
+    and 10 ps). Inverting that phase advance restores the circuit's frequency.
+    """
+    if apparent <= 0 or step <= 0:
+        raise ValueError("frequency and step must be positive")
+    angle = math.pi * apparent * step
+    if angle >= math.pi / 2:
+        raise ValueError("the step is too long for the frequency")
+    return math.tan(angle) / (math.pi * step)
+
+
+def rising_crossings(times, values, level=0.0):
+    """Times at which values rise through level, interpolated between samples."""
+    found = []
+    for k in range(len(values) - 1):
+        below, above = values[k] - level, values[k + 1] - level
+        if below < 0 <= above:
+            found.append(times[k] - below * (times[k + 1] - times[k]) / (above - below))
+    return found
+
+
+def fit_period(crossings):
+    """Least-squares period through crossing times and its standard error."""
+    count = len(crossings)
+    if count < MIN_CROSSINGS:
+        raise ValueError(f"only {count} rising crossings, {MIN_CROSSINGS} or more are needed")
+    mean_index = (count - 1) / 2
+    mean_time = sum(crossings) / count
+    spread = sum((k - mean_index) ** 2 for k in range(count))
+    period = sum((k - mean_index) * (t - mean_time) for k, t in enumerate(crossings)) / spread
+    if period <= 0:
+        raise ValueError("crossings do not rise in time")
+    residuals = [t - mean_time - period * (k - mean_index) for k, t in enumerate(crossings)]
+    error = math.sqrt(sum(r * r for r in residuals) / (count - 2) / spread)
+    return period, error
+
+
+def frequency(times, values):
+    """Frequency from the rising zero crossings, with its standard error."""
+    period, error = fit_period(rising_crossings(times, values))
+    return 1 / period, error / period ** 2
+
+
+def _vertex(values, k):
+    """Height of the parabola through the sample k and its two neighbours."""
+    below, centre, above = values[k - 1], values[k], values[k + 1]
+    curve = below - 2 * centre + above
+    if curve == 0:
+        return centre
+    return centre - (above - below) ** 2 / (8 * curve)
+
+
+def amplitude(times, values):
+    """Peak amplitude, the mean over whole cycles of half the peak-to-peak swing."""
+    edges = rising_crossings(times, values)
+    if len(edges) < 2:
+        raise ValueError("no whole cycle in the waveform")
+    swings = []
+    k = 0
+    for first, last in zip(edges, edges[1:]):
+        while times[k] < first:
+            k += 1
+        stop = k
+        while stop < len(times) and times[stop] < last:
+            stop += 1
+        top = max(range(k, stop), key=lambda j: values[j])
+        bottom = min(range(k, stop), key=lambda j: values[j])
+        if 0 < top < len(values) - 1 and 0 < bottom < len(values) - 1:
+            swings.append((_vertex(values, top) - _vertex(values, bottom)) / 2)
+    if not swings:
+        raise ValueError("no cycle with interior peaks")
+    return sum(swings) / len(swings)
+
+
+def cycle_mean(times, values, reference):
+    """Time-average of values over the whole cycles of reference (trapezoidal)."""
+    edges = rising_crossings(times, reference)
+    if len(edges) < 2:
+        raise ValueError("no whole cycle in the waveform")
+    first, last = edges[0], edges[-1]
+    area = 0.0
+    for k in range(len(times) - 1):
+        left, right = max(times[k], first), min(times[k + 1], last)
+        if right <= left:
+            continue
+        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+        at_left = values[k] + slope * (left - times[k])
+        at_right = values[k] + slope * (right - times[k])
+        area += (at_left + at_right) / 2 * (right - left)
+    return area / (last - first)
+
+
+def tank_capacitance(f, inductance):
+    """C0 = 1 / ((2 pi f)^2 L)."""
+    if f <= 0 or inductance <= 0:
+        raise ValueError("frequency and inductance must be positive")
+    return 1 / ((2 * math.pi * f) ** 2 * inductance)
+
+
+def tank_conductance(current, amplitude_peak):
+    """G0 = 2 I / (pi A), the loss that a current-limited pair sees."""
+    if current <= 0 or amplitude_peak <= 0:
+        raise ValueError("tail current and amplitude must be positive")
+    return 2 * current / (math.pi * amplitude_peak)
+
+
+def admittance(z_real, z_imag, f):
+    """Parallel conductance and capacitance of a differential impedance at f."""
+    z = complex(z_real, z_imag)
+    if f <= 0 or not z:
+        raise ValueError("frequency and impedance must be nonzero")
+    y = 1 / z
+    return y.real, y.imag / (2 * math.pi * f)
+
+
+def capacitance_step(off, on, f):
+    """Rise of the parallel capacitance from impedance off to impedance on, both (real, imaginary)."""
+    return admittance(*on, f)[1] - admittance(*off, f)[1]
+
+
+def bit_steps(impedances, f):
+    """dG and dC of each bank bit, from impedances keyed by capacitor code (0, 1, 2, 4, 8)."""
+    codes = [0] + [1 << bit for bit in range(4)]
+    missing = [code for code in codes if code not in impedances]
+    if missing:
+        raise ValueError("bank impedance missing at capacitor code " + ", ".join(map(str, missing)))
+    g_off, c_off = admittance(*impedances[0], f)
+    steps = []
+    for code in codes[1:]:
+        g_on, c_on = admittance(*impedances[code], f)
+        if c_on <= c_off:
+            raise ValueError(f"capacitor code {code} adds no capacitance")
+        steps.append((g_on - g_off, c_on - c_off))
+    return steps
+
+
+def relative_error_pct(model, reference):
+    if reference == 0:
+        raise ValueError("reference value is zero")
+    return abs(model - reference) / abs(reference) * 100
+
+
+def worst_error_pct(model, reference):
+    """Largest relative error in % over matching keys of two mappings."""
+    if not reference or set(model) != set(reference):
+        raise ValueError("model and reference must cover the same cases")
+    return max(relative_error_pct(model[key], reference[key]) for key in reference)

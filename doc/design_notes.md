@@ -64,3 +64,11 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **f_max below the limit after extraction.** With the straps in the coil model and the extracted core, every bit off gave 3.653 GHz at ss_cold (`signoff sim signoff/sentank.toml tuning --corner ss_cold --samples 0`), under the 3.7 GHz of tuning_high. The fixed capacitor halves shrank from 15.97 to 15.2 um in the schematic and the layout script together (770 to 698 fF), which gave 3.768 GHz at ss_cold and 3.237 GHz with every bit on at ff_hot.
 
+
+## Model
+
+**Bank steps above the drawn core's.** With every dC taken from the bank alone, the model read low against the extracted core by 1.83% at capacitor code 15 at tt, 1.53% at ss_cold and 1.90% at ff_hot, and by 0.53% against the schematic core at tt (`signoff sim signoff/sentank.toml model --corner tt --schematic`). At 3.87 GHz an AC run of the extracted core with the tail off gave 630.8 fF from every bit off to every bit on, where the bank alone gave 678.0 fF. The extraction puts about 5 fF between the two switch nodes of each unit, which raises its off capacitance, and the bank schematic with 5 fF added across every switch gave 628.4 fF. The bench now scales the bank's own steps by the ratio of the two runs (0.925 to 0.935 over the corners), and the error fell to 0.27 to 0.55%. Every bit is on in both runs, so bits crossed inside the core leave the model unchanged. With CAP[2] and CAP[3] crossed in the core's schematic and layout of a patched copy, the bench read 6.11% at tt, 6.37% at ss_cold and 5.75% at ff_hot.
+
+**Trapezoidal slip.** At a fixed 10 ps step the trapezoidal rule ran the tank 0.49% slow at capacitor code 0 (3.8517 GHz against 3.8699 GHz at 2 ps). The slip is 0.15% larger at code 0 than at code 15 and takes 1% off every bead shift, so the bench corrects each frequency as tan(pi f h) / (pi h). The corrected figures at 10, 5 and 2 ps agree within 34 ppm, and the 0.1% bead shift reads -511.9 ppm at 10 ps and -511.7 ppm at 5 ps.
+
+**Amplitude error.** The model's amplitude reads 13 to 17% high at capacitor code 15, because its G has no term that follows the frequency. The coil's series resistance alone, seen as R / (omega L)^2 across the tank, adds about 0.69 mS between code 0 and code 15 at tt, against 0.36 mS from the bank.
