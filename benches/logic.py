@@ -26,11 +26,6 @@ from sentank import logic  # noqa: E402
 LOGIC = ROOT / "rtl" / "sentank_cal.sv"
 RESET_TEST = ROOT / "rtl" / "sentank_cal_reset_tb.sv"
 
-# EN rises 35 ns after a CLK edge, falls 5 ns after one and stays low two cycles
-EN_RISES_S = (60e-9, 680e-9)
-EN_FALL_S = 580e-9
-STOP_S = 1180e-9
-
 TIMEOUT_S = 600
 
 
@@ -98,66 +93,16 @@ op
     return logic.amplitudes(spice(folder, "amplitudes", deck))
 
 
-def calibration_deck(header, cap, trip, trace):
-    caps = " ".join("hi" if cap >> bit & 1 else "lo" for bit in range(logic.BITS))
-    (first, second), fall = EN_RISES_S, EN_FALL_S
-    return f"""Sentank logic bench: calibration around the model
-.include {header}
-.model sentank_osc sentank_osc
-.model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["./sentank_cal.vvp"] delay=100p)
-
-* Bridges and gates act within 100 ps, so that only the logic and the
-* comparator set the timing.
-.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
-.model logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p)
-.model logic_inv d_inverter(rise_delay=10p fall_delay=10p)
-
-* compare the amplitude with the trip point
-.model trip_point adc_bridge(in_low={trip:.10g} in_high={trip:.10g} rise_delay=10p fall_delay=10p)
-
-* Latch the comparator 10 ns after the falling CLK edge, its decision-time limit,
-* so that the logic reads it 15 ns later on the rising edge.
-.model decision d_dff(clk_delay=10n set_delay=10n reset_delay=10n ic=0 rise_delay=10p fall_delay=10p)
-
-* drive the clock, enable and capacitor code
-vclk clk 0 pulse(0 {{vdd}} 24.9n 0.2n 0.2n 24.8n 50n)
-ven en 0 pwl(0 0 {first:.4g} 0 {first + 0.2e-9:.4g} {{vdd}} {fall:.4g} {{vdd}} {fall + 0.2e-9:.4g} 0
-+ {second:.4g} 0 {second + 0.2e-9:.4g} {{vdd}})
-vhi hi 0 {{vdd}}
-vlo lo 0 0
-
-* run the logic in Icarus
-ain [clk en] [clk_d en_d] logic_in
-acal [clk_d en_d cmp_d] [code3_d code2_d code1_d code0_d done_d low_d high_d] sentank_cal_cosim
-aout [code3_d code2_d code1_d code0_d done_d low_d high_d] [code3 code2 code1 code0 done low high] logic_out
-
-* feed the code to the model and sample the comparator
-nosc code0 code1 code2 code3 {caps} lo freq amp sentank_osc
-atrip [amp] [above_d] trip_point
-aclkb clk_d clkb_d logic_inv
-adecide above_d clkb_d NULL NULL cmp_d NULL decision
-
-.control
-set num_threads=1
-tran 1n {STOP_S:.4g}
-set wr_singlescale
-set wr_vecnames
-wrdata {trace} v(clk) v(en) v(done) v(low) v(high) v(code0) v(code1) v(code2) v(code3)
-.endc
-.end
-"""
-
-
 def run_case(folder, header, vdd, cap, index, case):
     """Two calibrations at one trip point; returns the failed checks."""
     name = f"case{index:02d}"
     trace = folder / f"{name}.txt"
     trace.unlink(missing_ok=True)
-    spice(folder, name, calibration_deck(header, cap, case.trip, trace.name))
+    spice(folder, name, logic.calibration_deck(header, cap, case.trip, trace.name))
     if not trace.is_file():
         raise BenchError(f"case {case.name}: ngspice wrote no trace")
     columns = logic.trace(trace.read_text())
-    if "v(en)" not in columns or columns["time"][-1] < STOP_S * (1 - 1e-6):
+    if "v(en)" not in columns or columns["time"][-1] < logic.STOP_S * (1 - 1e-6):
         raise BenchError(f"case {case.name}: trace is incomplete")
 
     # find the calibration windows from the EN edges

@@ -15,6 +15,11 @@ EDGES_SEARCH = 8
 EDGES_ZERO = 9
 DONE_LIMIT_S = 450e-9
 
+# EN rises 35 ns after a CLK edge, falls 5 ns after one and stays low two cycles
+EN_RISES_S = (60e-9, 680e-9)
+EN_FALL_S = 580e-9
+STOP_S = 1180e-9
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 AMPLITUDE = re.compile(r"^\s*v\(amp_(\d+)_(\d+)\)\s*=\s*(\S+)\s*$")
 
@@ -207,3 +212,55 @@ def same(first, second):
         return []
     return ["second calibration differs in " + ", ".join(differ) + ": "
             + ", ".join(f"{key} {getattr(first, key):d} then {getattr(second, key):d}" for key in differ)]
+
+
+def calibration_deck(header, cap, trip, trace, parameters=""):
+    """ngspice deck of two calibrations around the model at one trip point."""
+    caps = " ".join("hi" if cap >> bit & 1 else "lo" for bit in range(BITS))
+    (first, second), fall = EN_RISES_S, EN_FALL_S
+    model = f"sentank_osc {parameters}".strip()
+    return f"""Sentank logic bench: calibration around the model
+.include {header}
+.model sentank_osc {model}
+.model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["./sentank_cal.vvp"] delay=100p)
+
+* Bridges and gates act within 100 ps, so that only the logic and the
+* comparator set the timing.
+.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p)
+.model logic_inv d_inverter(rise_delay=10p fall_delay=10p)
+
+* compare the amplitude with the trip point
+.model trip_point adc_bridge(in_low={trip:.10g} in_high={trip:.10g} rise_delay=10p fall_delay=10p)
+
+* Latch the comparator 10 ns after the falling CLK edge, its decision-time limit,
+* so that the logic reads it 15 ns later on the rising edge.
+.model decision d_dff(clk_delay=10n set_delay=10n reset_delay=10n ic=0 rise_delay=10p fall_delay=10p)
+
+* drive the clock, enable and capacitor code
+vclk clk 0 pulse(0 {{vdd}} 24.9n 0.2n 0.2n 24.8n 50n)
+ven en 0 pwl(0 0 {first:.4g} 0 {first + 0.2e-9:.4g} {{vdd}} {fall:.4g} {{vdd}} {fall + 0.2e-9:.4g} 0
++ {second:.4g} 0 {second + 0.2e-9:.4g} {{vdd}})
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* run the logic in Icarus
+ain [clk en] [clk_d en_d] logic_in
+acal [clk_d en_d cmp_d] [code3_d code2_d code1_d code0_d done_d low_d high_d] sentank_cal_cosim
+aout [code3_d code2_d code1_d code0_d done_d low_d high_d] [code3 code2 code1 code0 done low high] logic_out
+
+* feed the code to the model and sample the comparator
+nosc code0 code1 code2 code3 {caps} lo freq amp sentank_osc
+atrip [amp] [above_d] trip_point
+aclkb clk_d clkb_d logic_inv
+adecide above_d clkb_d NULL NULL cmp_d NULL decision
+
+.control
+set num_threads=1
+tran 1n {STOP_S:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {trace} v(clk) v(en) v(done) v(low) v(high) v(code0) v(code1) v(code2) v(code3)
+.endc
+.end
+"""
