@@ -69,6 +69,17 @@ check: test signoff
 calibrate: setup all
 	signoff sim signoff/sentank.toml calibrate --corner tt --samples 0
 
+# Model records too long for CI: a calibration at every capacitor code at each
+# corner and a bead sweep, written to doc/records.md with their failures
+records: all
+	$(PYTHON) -m sentank.records --out doc/records
+
+# datasheet curves from the records and the layout
+plots: layout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_datasheet.py
+	$(PYTHON) doc/plot_layout.py
+
 # Crossed corners, outside CI's whole runs. Each bench runs its crossings in
 # turn, because signoff sim empties the bench's folder on every run.
 CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_cold_passives_bcs ff_hot_passives_wcs

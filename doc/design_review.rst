@@ -57,24 +57,25 @@ and hand calculation only. Bench names refer to
      - blocks the faults check
      - The layout fault will be an entry of the core's own configuration of
        kind analog, with fails = "lvs".
-     - not built yet: the layout and its configuration come later and stand
-       in ``signoff/pending``.
+     - fault layout_open_cross_coupling in ``signoff/sentank_core.toml``,
+       which fails lvs.
    * - R6
      - With CAP[2] and CAP[3] crossed, a model fitted from the patched core
        predicts the same wrong frequency.
      - blocks the faults check
      - The model takes each bit's capacitance from the bank block alone and is
        compared at capacitor codes 0, 1, 2, 4, 8 and 15.
-     - not built yet: the model and that fault come later. The ``bank`` bench
-       that will feed the model already prints each bit alone.
+     - fault bank_bits_swapped (schematic and layout script), which fails
+       model_frequency through bench ``model``. Each dC is the bank's own
+       step scaled by one layout factor from the drawn core with every bit
+       on, so the crossing does not reach the model.
    * - R7
      - A search that clears every trial bit froze code 1 untested.
      - minor
      - Code 0 is tested on one more edge, and HIGH is raised when it already
        reaches the threshold.
-     - rtl/sentank_cal_tb.sv, run in Icarus outside CI (452 checks passed),
-       covers a threshold at every code and at none; the sign-off logic bench
-       comes later.
+     - bench ``logic``, cases "reached at every code" (code 0 with HIGH) and
+       "reached at none" (code 15 with LOW), in row logic_bench.
    * - R8
      - A minimum-length pair's output conductance pulled Rp to 170 to 190 Ohm,
        so the search would saturate near 0.54 V.
@@ -103,7 +104,8 @@ and hand calculation only. Bench names refer to
        core is drawn, and the extracted core stands as an open part in
        ``signoff/pending``. The schematic f_max at ss_cold is 3.81 GHz, 3%
        above the limit.
-     - ``tuning`` and ``startup`` now; the extracted core comes with the layout.
+     - ``tuning`` and ``startup`` on the extracted core at every corner; the
+       fixed capacitor was shrunk after extraction.
    * - N2
      - The readout load on OUTP and OUTN had no limit, and 160 fF per side
        would take f_max to 3.67 GHz at ss_cold.
@@ -129,16 +131,20 @@ and hand calculation only. Bench names refer to
      - minor
      - The rule moves into the bench notes, and an Icarus reset test shows what
        the logic does with EN low at power-up.
-     - not covered yet: the reset test comes with the logic's sign-off bench,
-       which stands in ``signoff/pending`` (logic_bench).
+     - the Icarus reset test in bench ``logic`` (row logic_reset): with EN
+       low from time zero the outputs are unknown only until the first CLK
+       edge, and known at every sample after it. The d_cosim limit is in the
+       notes of benches/logic.py, and the port table says what the hardware
+       needs.
    * - L1
      - A logic bench with the threshold reached at every code or at none never
        reaches the r + 1 step, so a logic that froze r would pass.
      - blocks the faults check
      - The bench puts the trip between the amplitudes of codes k - 1 and k for
        every k from 1 to 15.
-     - not covered yet: the logic bench and its planted fault stand in
-       ``signoff/pending`` (logic_bench, fault_logic_frozen_at_r).
+     - bench ``logic`` (row logic_bench) with the trip between codes k - 1
+       and k for k = 1 to 15; fault logic_frozen_at_r fails it (29 failed
+       checks in a patched copy).
    * - L2
      - C0 and G0 from an AC run with the tail off miss the pair's channel
        capacitance and output conductance in oscillation, 0.8 to 2.2% in
@@ -146,8 +152,8 @@ and hand calculation only. Bench names refer to
      - puts model_frequency at risk
      - C0 and G0 come from the drawn core in oscillation at capacitor code 0,
        the fitting point.
-     - not covered yet: the model bench stands in ``signoff/pending``
-       (model, model_frequency).
+     - bench ``model`` (row model_frequency) at every corner, which says in
+       its log that code 0 is the fitting point.
    * - L3
      - A fixed capacitor drawn as two halves with swapped plates does not match
        one schematic device, and a fault that scaled one device would scale

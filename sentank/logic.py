@@ -260,7 +260,7 @@ set num_threads=1
 tran 1n {STOP_S:.4g}
 set wr_singlescale
 set wr_vecnames
-wrdata {trace} v(clk) v(en) v(done) v(low) v(high) v(code0) v(code1) v(code2) v(code3)
+wrdata {trace} v(clk) v(en) v(done) v(low) v(high) v(code0) v(code1) v(code2) v(code3) v(amp) v(freq)
 .endc
 .end
 """

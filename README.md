@@ -35,9 +35,12 @@ Every figure below comes from one whole `signoff run signoff/sentank.toml`, insi
 | supply_current | at most 6 mA | 3.45 mA | tt | 2.61 to 3.45 mA | calibrate | extracted core |
 | phase_noise (an estimate) | at most -110 dBc/Hz | -113.96 dBc/Hz | ff_hot | -115.19 to -113.96 dBc/Hz | phase_noise | extracted core, schematic pair and DAC for `.noise` |
 | phase_noise_stretch (an estimate) | at most -114 dBc/Hz | -113.96 dBc/Hz | ff_hot | missed by 0.04 dB, gates nothing | phase_noise | as above |
-| model_frequency | at most 1% | not built | | | | |
-| logic_bench, logic_reset | 0 | not built | | | | |
-| flow_setup, flow_hold, flow_route | slack at least 0, no violation | not built | | | | |
+| model_frequency | at most 1% | 0.545% | ff_hot | 0.269 to 0.545% | model | model against the extracted core |
+| logic_bench | 0 failed checks | 0 | tt (no corner) | | logic | logic in Icarus around the model |
+| logic_reset | 0 unknown outputs | 0 | tt (no corner) | | logic | Icarus reset test |
+| flow_setup | at least 0 ns | 9.08 ns | slow Liberty | | flow | routed logic, stock flow |
+| flow_hold | at least 0 ns | 0.12 ns | fast Liberty | | flow | routed logic, stock flow |
+| flow_route | 0 violations | 0 | | | flow | detailed route |
 
 The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. The bench calibrates at capacitor code 0, takes the tank's loaded Q from an AC run at the frozen code (scaled to the Rp seen in oscillation), the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias. The tail's noise near 2 f0 counts with 16/(9 pi^2) of its density, because it reaches both sidebands of the carrier through the fundamental and the third harmonic of the pair's switching, and only the share that reaches the pair's sources past the DAC's own output capacitance is counted (0.70 at ff_hot). The bench prints the noise factor's three parts: at ff_hot they were 1 (tank), 2.53 (pair) and 0.70 (tail). Tail noise at the 1 MHz offset, which only modulates the amplitude of a symmetric pair, is left out. The stretch row misses by 0.04 dB on the extracted core. A tail capacitor that would win it back was tried and rejected (doc/design_notes.md).
 
@@ -54,8 +57,10 @@ The block benches hold rows of the project's own, from the same run. The bank, d
 | core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 195 Ohm | 277 Ohm | ss_cold | core | extracted core |
 | lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 14.45 um) | | rules | layout |
 | wide_metal_spacing (signoff/sentank_core.toml) | 0 | 0 | | rules | layout |
+| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 2.40% (model -499.6 ppm, transistors -511.9 ppm at 0.1%) | tt | model | model against the extracted core |
+| amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 17.2% | ss_cold | model | model against the extracted core |
 
-The same run passed DRC, LVS and extraction of the core (SIGNOFF PASS for signoff/sentank_core.toml), and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core, and one cross-coupling connection left open in the layout script fails LVS.
+The same run passed DRC, LVS and extraction of the core (SIGNOFF PASS for signoff/sentank_core.toml), and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core, one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.7 to 6.4%), and the frozen code left at r fails logic_bench (29 failed checks).
 
 The block benches and startup and tuning were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings`). Every row was met there. doc/crossings.md gives the figures and says which ran on the schematic and which on the extracted core.
 
@@ -76,6 +81,11 @@ Each bench is a plain ngspice deck in benches/, except phase_noise, a command th
 | comparator | detector, replica and StrongARM on a slow amplitude ramp | trip_amp_v, decide_ns | under a minute |
 | core | coil, core, detector and readout in oscillation at tail code 1000 | rp_cap0_ohm, rp_cap15_ohm | 65 s (tt) |
 | rules | LU.b and wide-metal spacing on build/layout/sentank_core.gds | lu_b_violations, metal_spacing_violations | under 1 s |
+| model | block runs for the model's parameters (bank alone, DAC alone, the core in oscillation at capacitor code 0 and, tail off, at every bit off and on), then the model and the core at capacitor codes 1, 2, 4, 8 and 15 and, at tt, bead steps of 0.1 and 1% | freq_error_pct, amp_error_pct, bead_error_pct | 151 to 162 s (tt), 115 to 120 s (ss_cold, ff_hot) |
+| logic | the logic in d_cosim around the model with the trip between every pair of neighbouring tail codes, at every code and at none, two calibrations each; the Icarus reset test | failures, unknown_outputs | 7 s |
+| flow | flow/run.sh: the stock OpenROAD flow on the logic, then each corner's timing alone | setup_slack_ns, hold_slack_ns, route_violations | 98 s (80 s of wall time on 2 cores) |
+
+The model, logic and flow benches are commands. The model bench runs two ngspice at a time and measures each frequency over about 100 periods at a fixed 10 ps step, corrected for the trapezoidal rule's slip, so the 0.1% bead shift is known to 0.25 ppm. The logic bench compiles the RTL from source into its own folder, so a stale build cannot stand in for it. The flow bench fails on a missing report or an unparsed line.
 
 Every bench that runs the core loads it with the detector and with the readout at its largest allowed load (benches/fixture.spice). Clocks and enables come through 50 Ohm with 200 ps edges, static codes through 1 kOhm, IREF from a current source with 1 MOhm across it, and VREF through 2 kOhm. Ngspice's devices are silent in a transient, so a 1 fF imbalance in the readout load seeds start-up at about the tank's own kT/C noise.
 
@@ -109,7 +119,9 @@ The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 1
 | LOW | digital out | high when the search ended at code 15 without reaching the threshold |
 | HIGH | digital out | high when code 0 already reached the threshold |
 
-A new calibration needs EN low for at least two CLK cycles, for example after the capacitor code changes.
+A new calibration needs EN low for at least two CLK cycles, for example after the capacitor code changes. The Icarus reset test of the logic bench holds EN low from time zero with the clock running: the outputs are unknown only until the first CLK edge, where the synchronizer clears, and known at every later sample. In ngspice's d_cosim the logic sees no event for a level that is low from time zero, so every bench raises EN after the first CLK edge; that is a limit of the simulator, not of the IP.
+
+The datasheet, doc/datasheet.md, is written for you as a user of the IP.
 
 ## Blocks
 
@@ -128,6 +140,8 @@ A new calibration needs EN low for at least two CLK cycles, for example after th
 | circuits/sentank_coil.spice | the coil, generated by `python3 -m sentank.coil --emit` from sentank/coil.py; do not edit it |
 | circuits/sentank_logic.spice | the logic in ngspice: d_cosim running Icarus, with kit buffers on every output |
 | rtl/sentank_cal.sv | the calibration state machine |
+| model/sentank_osc.va | Verilog-A model of frequency and amplitude against tail code, capacitor code and bead step, compiled by OpenVAF (`make model`) |
+| flow/ | the logic's stock OpenROAD flow: config.mk, constraint.sdc, and flow/run.sh, which runs it and times the routed logic at each corner alone (sta.tcl); the other .tcl files are the flow's hooks for tracks, routing layers and the step after the clock tree |
 
 The circuits are hand-written SPICE. Device sizes come from the gm/ID tables that `python3 -m sentank.gmid` writes into build/gmid/, and each sizing comment names the table it used. The coil model computes the Greenhouse sum of a centre-tapped square spiral on TopMetal2, the voltage-profile estimate of its interwinding capacitance and its skin-effect resistance (Modeling, Simulation, and Optimized Design of Micro-machined Inductor, sections 3.2 to 3.4), then derates the coil to Q = 10 across 3.1 to 4.0 GHz with a series and a parallel resistor. The core's two tank straps join its Greenhouse sum from the numbers in sentank/straps.py, which the layout script draws.
 
@@ -143,9 +157,15 @@ signoff/sentank_core.toml holds the core's DRC, LVS and capacitance extraction, 
 
 Only capacitance is extracted. The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout/README.md). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
 
+## Logic
+
+rtl/sentank_cal.sv is the calibration state machine, 17 flip-flops. The logic bench runs it in d_cosim around the Verilog-A model and checks every search outcome, and an Icarus testbench checks its reset (rtl/sentank_cal_reset_tb.sv). rtl/sentank_cal_tb.sv is a longer Icarus testbench with a behavioural threshold, run by hand.
+
+flow/run.sh runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the logic with a 50 ns clock, CORNERS = slow fast from the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate in flow/constraint.sdc, and the clock-tree, track and fill settings that the kit needs (flow/config.mk). The comparator's output is constrained from the falling CLK edge (12 ns), the outputs must settle 10 ns after the rising edge so that the tail DAC has 15 ns before the next decision, and EN, an asynchronous clear, gets only a 10 ns bound. The flow reports one slack over both corners, so the script times the routed logic again at each corner alone (flow/sta.tcl) with the flow's SPEF. `make flow` runs it; every output goes to build/flow. In the flow run of `signoff sim signoff/sentank.toml flow` at commit d806e17 the routed logic held 100 cells (17 flip-flops) on a 12312 um2 die at 27% utilisation, and the flow took 98 CPU seconds.
+
 ## Getting started
 
-You need the machine's tools: ngspice 45 with its XSPICE code models, Icarus Verilog, the SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff`, and its last line is the verdict: only SIGNOFF PASS is signed off.
+You need the machine's tools: ngspice 45 with its XSPICE code models, Icarus Verilog, OpenVAF, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `make setup` installs the Python packages that the tests and the layout use, and `make plots` installs matplotlib. The project needs `signoff`, and its last line is the verdict: only SIGNOFF PASS is signed off.
 
 Run the main job, one whole-circuit calibration at the typical corner with no mismatch sample, with:
 
@@ -154,6 +174,15 @@ make calibrate
 ```
 
 It builds the logic, the gm/ID tables, the coil netlist and the extracted core, and prints the freeze time, amplitude and supply current for capacitor codes 15 and 0. It took 737 CPU seconds (12.8 minutes of wall time) on an 8-core machine on which the whole CI run was going on beside it.
+
+The records that are too long for CI come from the model:
+
+```
+make records
+make plots
+```
+
+`make records` runs the model bench and the comparator bench at each corner and then, with those parameters and that trip point, a calibration of the logic around the model at every capacitor code, and a bead sweep. It writes doc/records.md, failures included, and doc/records.csv. `make plots` draws the datasheet's curves from them (doc/plot_datasheet.py) and the layout picture.
 
 Pass the tests with:
 
@@ -165,4 +194,4 @@ It builds everything from source, runs the Python tests, and runs `signoff run` 
 
 ## What is open
 
-Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. The Verilog-A model, the logic's sign-off bench and flow, the datasheet and two of the planted faults (bank bits swapped, logic frozen at r) come later. The stretch row phase_noise_stretch is missed by 0.04 dB on the extracted core and gates nothing. The design review table is in doc/design_review.rst and the failures met on the way are in doc/design_notes.md.
+Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. Every row and part of the specification is now built. The list keeps one find of the project's own about the kit's DRC deck. The stretch row phase_noise_stretch is missed by 0.04 dB on the extracted core and gates nothing. The design review table is in doc/design_review.rst and the failures met on the way are in doc/design_notes.md.

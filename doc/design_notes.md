@@ -72,3 +72,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Trapezoidal slip.** At a fixed 10 ps step the trapezoidal rule ran the tank 0.49% slow at capacitor code 0 (3.8517 GHz against 3.8699 GHz at 2 ps). The slip is 0.15% larger at code 0 than at code 15 and takes 1% off every bead shift, so the bench corrects each frequency as tan(pi f h) / (pi h). The corrected figures at 10, 5 and 2 ps agree within 34 ppm, and the 0.1% bead shift reads -511.9 ppm at 10 ps and -511.7 ppm at 5 ps.
 
 **Amplitude error.** The model's amplitude reads 13 to 17% high at capacitor code 15, because its G has no term that follows the frequency. The coil's series resistance alone, seen as R / (omega L)^2 across the tank, adds about 0.69 mS between code 0 and code 15 at tt, against 0.36 mS from the bank.
+
+**Amplitude at the calibrated codes.** The model is fitted at tail code 1000, where the amplitude is about 0.95 V and the pair spends part of each cycle in triode, which adds loss. At the calibrated amplitudes near 0.6 V that loss is gone, so the model reads low there: at tt and capacitor code 0 it gives 0.56 V at tail code 1, where the calibrate bench froze code 1 at 0.631 V. The calibrations of `make records` therefore freeze one code above the transistors' at low capacitor codes, and doc/records.md says so. The model is not refitted at a second point, because the specification compares it with the transistors on frequency.
+
+## Logic and flow
+
+**Stale logic in the logic bench.** The first logic bench read build/rtl/sentank_cal.vvp, which in one working copy was older than the RTL. Icarus output differs between runs of the compiler, so a stale build cannot be told from a fresh one by content. The bench now compiles rtl/sentank_cal.sv into its own folder.
+
+**EN rising before the first clock edge.** With EN low from time zero and no event on it, Icarus and d_cosim leave the logic's flops unknown until the first CLK edge. If EN rises before that edge, the synchronizer never clears: Icarus then shows unknown outputs for good, and d_cosim shows code 0 with DONE never rising, because it reads unknowns as 0. Every bench raises EN after the first CLK edge. The reset test shows that with EN low the outputs are known from the first CLK edge on.
+
+**One slack for two corners.** The stock flow's final reports give the worst slack over both corners from one session. flow/run.sh times the routed logic again at each corner alone with the flow's SPEF, and the two agree with the flow's combined figures.

@@ -1,0 +1,123 @@
+# Sentank datasheet
+
+Sentank is a 3.3 to 3.7 GHz LC oscillator for IHP SG13G2 that reads out a magnetic-bead immunoassay. Beads bound above the on-chip spiral coil raise its inductance by 0.1 to 1%, and the oscillation frequency falls by about half that fraction, so a frequency counter that follows the IP reads the bead load. At start-up a four-bit successive search sets the lowest tail current that holds the differential amplitude above a threshold. The core therefore runs current-limited at every corner, and its phase noise is set by the tank and not by the supply.
+
+The IP is built from sg13_lv MOS devices only and runs from 1.2 V (1.08 to 1.32 V) between -20 and 85 C.
+
+## Block diagram
+
+```
+ VDD ──┬──────────── coil centre tap
+       │        OUTP ═══ coil ═══ OUTN ─── your readout (15 fF, 10 kOhm per side at most)
+       │          ║                 ║
+       │   ┌──────╨─────── core ────╨──────┐
+       │   │  NMOS cross-coupled pair      │
+       │   │  4-bit cap_cmim bank ◄─ CAP[3:0]
+       │   │  tail DAC: 10 + CODE units of 200 uA ◄─ CODE[3:0], EN
+       │   └───────────────────────────────┘
+       │          ▼ (AC coupled)
+       │   peak detector ── VDET ──► StrongARM ── CMP ──► calibration logic ──► CODE[3:0], DONE, LOW, HIGH
+       │   replica follower ── VTH ──►  (falling CLK edge)                ▲ CLK 20 MHz, EN
+ VREF ─┴── resistor ladder (threshold)
+ IREF ──── bias mirror (tail DAC and detector currents)
+```
+
+The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 114.56 um. The coil is a centre-tapped two-turn square spiral on TopMetal2 (1.49 nH differential with the tank straps, Q of 10 over 3.1 to 4.0 GHz), placed above the core's top edge.
+
+## Ports
+
+| port | kind | description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| OUTP, OUTN | analog out | tank nodes at the VDD common mode. Your readout may load each side with at most 15 fF and at least 10 kOhm to an AC ground |
+| IREF | analog in | 20 uA sunk by the chip's bias block, always on |
+| VREF | analog in | 0.75 V from the chip's bias block, about 2 kOhm source impedance |
+| EN | digital in | high enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running, so hold it low while the supply comes up |
+| CLK | digital in | 20 MHz calibration clock |
+| CAP[3:0] | digital in | capacitor code, 0 gives the highest frequency |
+| CODE[3:0] | digital out | tail code, frozen once DONE is high |
+| DONE | digital out | high once the code is frozen |
+| LOW | digital out | high when the search ended at code 15 without reaching the threshold |
+| HIGH | digital out | high when code 0 already reached the threshold |
+
+## Electrical characteristics
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, resistors and capacitors at their best case). Minimum and maximum are taken over the three corners, and typical is tt. The source says which netlist made the figure: the extracted core (pair, DAC and bank drawn and extracted, every other block its transistor schematic), the schematic alone, or the Verilog-A model. The run column names the run, and the runs are listed below the table.
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| frequency, every bit off | CAP = 0, tail code 1000 | 3.768 | 3.866 | 3.968 | GHz | extracted core | A |
+| frequency, every bit on | CAP = 15, tail code 1000 | 2.997 | 3.114 | 3.237 | GHz | extracted core | A |
+| frequency step of one capacitor code | CAP = k - 1 to k, any k | 37.4 | 37.7 to 70.0 | 72.1 | MHz | model | C |
+| bead sensitivity | CAP = 0, bead step 0.1% of L | | -511.9 | | ppm | extracted core | B |
+| amplitude after calibration | CAP = 15 and CAP = 0 | 0.570 | 0.596 to 0.631 | 0.631 | V | extracted core | A |
+| amplitude after calibration, mismatch | 6 seeds at each corner | 0.567 | | 0.657 | V | extracted core | A |
+| calibration time, EN to DONE | 20 MHz CLK | 365 | 365 to 405 | 405 | ns | extracted core | A |
+| start-up to 90% amplitude | tail code 1000 | 4.1 | 4.9 to 7.3 | 8.5 | ns | extracted core | A |
+| supply pushing | calibrated code, CAP = 0 | 26.9 | 26.9 | 43.1 | MHz/V | extracted core | A |
+| supply current after calibration | tt, CAP = 0 and 15 | | 2.61 to 3.45 | | mA | extracted core | A |
+| phase noise at 1 MHz, an estimate | CAP = 0, calibrated code | -115.19 | -114.99 | -113.96 | dBc/Hz | extracted core, schematic pair and DAC for `.noise` | A |
+| tank Rp in oscillation, every bit off | tail code 1000 | 363 | 383 | 401 | Ohm | extracted core | A |
+| tank Rp in oscillation, every bit on | tail code 1000 | 277 | 291 | 292 | Ohm | extracted core | A |
+| comparator trip point | differential peak amplitude | 0.580 | 0.594 | 0.608 | V | schematic | A |
+| bank Q at 3.1 GHz | worst code | 77.6 | 99.9 | 104.6 | | schematic | A |
+| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.520 | 0.545 | % | model and extracted core | B |
+| logic setup slack | routed, worst of the slow and fast Liberty, 5% derate, 50 ns clock | 9.08 | | | ns | stock flow | B |
+| logic hold slack | as above | 0.12 | | | ns | stock flow | B |
+| core area | | | 14671 | | um2 | layout | A |
+
+The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. It takes the tank's loaded Q from an AC run at the frozen code, the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias.
+
+The runs are:
+
+- A: `.ci/run` on a clean clone of commit 2cc45c8 (`signoff run signoff/sentank.toml` and `signoff run signoff/sentank_core.toml`). The circuits and the layout have not changed since.
+- B: the model bench at each corner inside `make records`, and `signoff sim signoff/sentank.toml logic` and `signoff sim signoff/sentank.toml flow`, on the sources of this release. The bead row is the model bench's transistor run at tt.
+- C: `make records` (doc/records.md), the model with its parameters from the model bench at each corner.
+
+## Calibration
+
+Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold (the amplitude is then not controlled from below), and LOW that code 15 did not.
+
+Start a new calibration whenever you change CAP, because the tank loss and so the code that holds the amplitude change with it. Hold EN low for at least two CLK cycles between calibrations.
+
+The calibrations of run A froze these codes:
+
+| corner | CAP = 15 | CAP = 0 |
+|---|---|---|
+| tt | 5 (0.596 V) | 1 (0.631 V) |
+| ss_cold | 7 (0.573 V) | 1 (0.570 V) |
+| ff_hot | 4 (0.619 V) | 0, HIGH (0.604 V) |
+
+## Curves
+
+![Frequency against capacitor code](sentank_tuning.png)
+
+The model follows the extracted core within 0.55% at every compared code (run B). The dotted lines are the 3.3 and 3.7 GHz edges of the band that the bank must cover at every corner.
+
+![Amplitude against tail code](sentank_amplitude.png)
+
+The model's amplitude is a guide only. It is fitted at tail code 1000, where it agrees at capacitor code 0, but it reads up to 17.2% high at capacitor code 15 against the extracted core (run B), because the coil's loss grows as the frequency falls and the model's conductance does not follow the frequency. At low tail codes it reads low: at tt and capacitor code 0 it gives 0.564 V at tail code 1, where the transistors froze code 1 at 0.631 V (run A). Use the calibrate bench for the calibrated amplitude.
+
+![Calibration at capacitor code 0](sentank_calibration.png)
+
+The calibration above is the logic in d_cosim around the model at tt (run C). It shows the tail code stepping from 1000 through the search and DONE rising 365 ns after EN.
+
+![Core layout](sentank_core_layout.png)
+
+## Model
+
+model/sentank_osc.va describes the oscillator by its tank:
+
+| quantity | equation |
+|---|---|
+| tank capacitance | C = C0 + sum of b_k dC_k |
+| frequency | f = 1 / (2 pi sqrt(L (1 + bead) C)) |
+| tail current | I = I_unit (10 + CODE) |
+| tank conductance | G = G0 + sum of b_k dG_k |
+| amplitude | A = 2 I / (pi G), at most A_max |
+
+Its inputs are the tail and capacitor code bits and the bead step, as voltages, and its outputs are the frequency in GHz and the differential peak amplitude in volts. The model bench (benches/model.py) takes its parameters at each corner from block runs at that corner. Each bit's dC_k and dG_k come from the bank alone, with dC_k scaled by the ratio of the drawn core's whole bank step to the bank's own, because the extracted switch carries about 5 fF across each unit. I_unit comes from the DAC, L from the coil model, and C0 and G0 from the extracted core in oscillation at capacitor code 0 and tail code 1000, which is the fitting point. The defaults in the file are the fit at tt.
+
+## Verification
+
+Every locked row of the specification is held in signoff/sentank.toml, and the core's DRC, LVS and extraction in signoff/sentank_core.toml. The README lists the results and the run time. The following were not run: noise beyond the phase-noise estimate, wire resistance and inductance in the drawn core (only capacitance is extracted, and the tank straps are hand estimates), the kit DRC deck's density and antenna rules, and the crossed corners on the extracted core for any bench but tuning.
