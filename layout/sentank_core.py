@@ -1,7 +1,9 @@
 # Sentank core layout
 
+import atexit
 import math
 import os
+import shutil
 import sys
 import tempfile
 
@@ -13,6 +15,12 @@ from sentank import straps  # noqa: E402
 
 PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+# Give the kit's PCell library a temporary folder of its own. It writes and
+# deletes its preprocessed modules under fixed names there, so two layout runs
+# at once (two planted faults) would otherwise remove each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sentank_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 

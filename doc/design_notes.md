@@ -62,6 +62,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Extracted core too slow.** Magic writes every finger as a device of its own, so the extracted core held 377 MOS devices (76 of them shorted dummies) against 28 in the schematic, and the core bench took 261 CPU seconds at tt against 64 after the fix. sentank/extraction.py merges the fingers that share all their nets back into one device of as many fingers, with their junction areas and perimeters summed, and drops the shorted dummies. The sign-off configurations name the merged netlist as the core's extraction, and every parasitic capacitor is kept. Note that the two forms do not simulate alike: the kit's PSP model gives a 9-finger bank switch, off, 14.8 fF of drain capacitance as one device of 9 fingers and 21.2 fF as 9 devices of one finger, because it counts each lone finger's gate edge and overlap in full. The merged form is the one that the schematic and the kit's own multi-finger formulas use, and the core bench's Rp at tt moves from 366.7 (single fingers) to 373.0 Ohm (merged).
 
+**Two layout builds at once.** The first CI run with two planted faults that rebuild the core failed one of their builds, because the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so two layout scripts started together removed each other's files. The layout script now gives the library a temporary folder of its own and removes it on exit. Three scripts run at once then all finished, and the extracted netlist was unchanged.
+
 **f_max below the limit after extraction.** With the straps in the coil model and the extracted core, every bit off gave 3.653 GHz at ss_cold (`signoff sim signoff/sentank.toml tuning --corner ss_cold --samples 0`), under the 3.7 GHz of tuning_high. The fixed capacitor halves shrank from 15.97 to 15.2 um in the schematic and the layout script together (770 to 698 fF), which gave 3.768 GHz at ss_cold and 3.237 GHz with every bit on at ff_hot.
 
 
