@@ -1,6 +1,6 @@
 # Sentank
 
-Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wearable magnetic-bead immunoassay. Beads bound above the on-chip spiral coil raise its inductance by 0.1 to 1%, and the oscillation frequency drops by half that fraction. At start-up a four-bit successive search sets the lowest tail current that holds the amplitude above a threshold, so the core runs current-limited at every corner. Every circuit is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C).
+Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wearable magnetic-bead immunoassay. Beads bound above the on-chip spiral coil raise its inductance by 0.1 to 1%, and the oscillation frequency drops by half that fraction. At start-up a four-bit successive search sets the lowest tail current that holds the amplitude above a threshold, so the core runs current-limited at every corner. Every circuit is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C). The datasheet for users of the IP is doc/datasheet.md.
 
 ```
  VDD ──┬──────────── coil centre tap (coil model, outside the core)
@@ -20,7 +20,7 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sentank.toml`, inside `.ci/run` on a clean clone of commit 6bf232e, over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, and the calibration and tank runs of phase_noise. The coil, the switch drivers, the bias mirror, the detector and the comparator are schematic (transistors, with estimated route loads between the drivers and the core), and signoff prints "on the schematic" for that reason. None of the figures comes from the Verilog-A model, which is not built yet. The worst value is given with its corner.
+Every figure below comes from one whole `signoff run signoff/sentank.toml`, inside `.ci/run` on a clean clone of commit cd8d3f9, over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, and the calibration and tank runs of phase_noise. The coil, the switch drivers, the bias mirror, the detector and the comparator are schematic (transistors, with estimated route loads between the drivers and the core), and signoff prints "on the schematic" for that reason. The model rows compare the Verilog-A model with the extracted core, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. Both configurations ended SIGNOFF PASS. The worst value is given with its corner. The datasheet, doc/datasheet.md, gives the same figures as minimum, typical and maximum.
 
 | row | limit | worst | corner | range over corners | bench | source |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The extracted core costs CPU time in every bench that instantiates it. The table
 | whole sign-off on 8 cores, CPU | 213 min | 306 min | 1.44 |
 | whole sign-off on 8 cores, wall | 29.5 min | 44.6 min | 1.51 |
 
-The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
+The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. The whole `.ci/run` of commit cd8d3f9, which adds the model, logic and flow benches and two planted faults, took 18,059 CPU seconds and 2,535 seconds of wall time on this machine with nothing beside it. In single runs here the model bench took 151 to 162 CPU seconds at tt and 115 to 120 at the other corners, the logic bench 7 and the flow bench 98, together under a twentieth of the calibrations. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
 
 ## Ports
 
@@ -120,8 +120,6 @@ The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 1
 | HIGH | digital out | high when code 0 already reached the threshold |
 
 A new calibration needs EN low for at least two CLK cycles, for example after the capacitor code changes. The Icarus reset test of the logic bench holds EN low from time zero with the clock running: the outputs are unknown only until the first CLK edge, where the synchronizer clears, and known at every later sample. In ngspice's d_cosim the logic sees no event for a level that is low from time zero, so every bench raises EN after the first CLK edge; that is a limit of the simulator, not of the IP.
-
-The datasheet, doc/datasheet.md, is written for you as a user of the IP.
 
 ## Blocks
 
@@ -190,7 +188,7 @@ Pass the tests with:
 make check
 ```
 
-It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 45 minutes on 8 cores (see Run time).
+It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 42 minutes on 8 cores (see Run time).
 
 ## What is open
 

@@ -48,8 +48,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 |---|---|---|---|---|---|---|---|
 | frequency, every bit off | CAP = 0, tail code 1000 | 3.768 | 3.866 | 3.968 | GHz | extracted core | A |
 | frequency, every bit on | CAP = 15, tail code 1000 | 2.997 | 3.114 | 3.237 | GHz | extracted core | A |
-| frequency step of one capacitor code | CAP = k - 1 to k, any k | 37.4 | 37.7 to 70.0 | 72.1 | MHz | model | C |
-| bead sensitivity | CAP = 0, bead step 0.1% of L | | -511.9 | | ppm | extracted core | B |
+| frequency step of one capacitor code | CAP = k - 1 to k, any k | 37.4 | 37.7 to 70.0 | 72.1 | MHz | model | B |
+| bead sensitivity | CAP = 0, bead step 0.1% of L | | -511.9 | | ppm | extracted core | A |
 | amplitude after calibration | CAP = 15 and CAP = 0 | 0.570 | 0.596 to 0.631 | 0.631 | V | extracted core | A |
 | amplitude after calibration, mismatch | 6 seeds at each corner | 0.567 | | 0.657 | V | extracted core | A |
 | calibration time, EN to DONE | 20 MHz CLK | 365 | 365 to 405 | 405 | ns | extracted core | A |
@@ -61,22 +61,21 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | tank Rp in oscillation, every bit on | tail code 1000 | 277 | 291 | 292 | Ohm | extracted core | A |
 | comparator trip point | differential peak amplitude | 0.580 | 0.594 | 0.608 | V | schematic | A |
 | bank Q at 3.1 GHz | worst code | 77.6 | 99.9 | 104.6 | | schematic | A |
-| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.520 | 0.545 | % | model and extracted core | B |
-| logic setup slack | routed, worst of the slow and fast Liberty, 5% derate, 50 ns clock | 9.08 | | | ns | stock flow | B |
-| logic hold slack | as above | 0.12 | | | ns | stock flow | B |
+| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.520 | 0.545 | % | model and extracted core | A |
+| logic setup slack | routed, worst of the slow and fast Liberty, 5% derate, 50 ns clock | 9.08 | | | ns | stock flow | A |
+| logic hold slack | as above | 0.12 | | | ns | stock flow | A |
 | core area | | | 14671 | | um2 | layout | A |
 
 The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. It takes the tank's loaded Q from an AC run at the frozen code, the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias.
 
 The runs are:
 
-- A: `.ci/run` on a clean clone of commit 2cc45c8 (`signoff run signoff/sentank.toml` and `signoff run signoff/sentank_core.toml`). The circuits and the layout have not changed since.
-- B: the model bench at each corner inside `make records`, and `signoff sim signoff/sentank.toml logic` and `signoff sim signoff/sentank.toml flow`, on the sources of this release. The bead row is the model bench's transistor run at tt.
-- C: `make records` (doc/records.md), the model with its parameters from the model bench at each corner.
+- A: `.ci/run` on a clean clone of commit cd8d3f9 with an empty HOME, which ran `signoff run signoff/sentank.toml` (SIGNOFF PASS) and `signoff run signoff/sentank_core.toml` (SIGNOFF PASS). The bead row is the model bench's transistor run at tt in it.
+- B: `make records` on the sources of commit 516a96c (doc/records.md), the model with its parameters from the model bench at each corner.
 
 ## Calibration
 
-Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold (the amplitude is then not controlled from below), and LOW that code 15 did not.
+Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold, so the amplitude is that of code 0 and may lie more than one step above the threshold. LOW tells you that code 15 did not reach it. At ff_hot with every capacitor bit off, HIGH is raised in normal operation (table below), and the amplitude of code 0 still lies inside the 0.5 to 0.75 V window.
 
 Start a new calibration whenever you change CAP, because the tank loss and so the code that holds the amplitude change with it. Hold EN low for at least two CLK cycles between calibrations.
 
@@ -92,15 +91,15 @@ The calibrations of run A froze these codes:
 
 ![Frequency against capacitor code](sentank_tuning.png)
 
-The model follows the extracted core within 0.55% at every compared code (run B). The dotted lines are the 3.3 and 3.7 GHz edges of the band that the bank must cover at every corner.
+The model follows the extracted core within 0.55% at every compared code (run A). The dotted lines are the 3.3 and 3.7 GHz edges of the band that the bank must cover at every corner.
 
 ![Amplitude against tail code](sentank_amplitude.png)
 
-The model's amplitude is a guide only. It is fitted at tail code 1000, where it agrees at capacitor code 0, but it reads up to 17.2% high at capacitor code 15 against the extracted core (run B), because the coil's loss grows as the frequency falls and the model's conductance does not follow the frequency. At low tail codes it reads low: at tt and capacitor code 0 it gives 0.564 V at tail code 1, where the transistors froze code 1 at 0.631 V (run A). Use the calibrate bench for the calibrated amplitude.
+The model's amplitude is a guide only. It is fitted at tail code 1000, where it agrees at capacitor code 0, but it reads up to 17.2% high at capacitor code 15 against the extracted core (run A), because the coil's loss grows as the frequency falls and the model's conductance does not follow the frequency. At low tail codes it reads low: at tt and capacitor code 0 it gives 0.564 V at tail code 1, where the transistors froze code 1 at 0.631 V (run A). Use the calibrate bench for the calibrated amplitude.
 
 ![Calibration at capacitor code 0](sentank_calibration.png)
 
-The calibration above is the logic in d_cosim around the model at tt (run C). It shows the tail code stepping from 1000 through the search and DONE rising 365 ns after EN.
+The calibration above is the logic in d_cosim around the model at tt (run B). It shows the tail code stepping from 1000 through the search and DONE rising 365 ns after EN.
 
 ![Core layout](sentank_core_layout.png)
 
