@@ -19,7 +19,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
   || { tail -n 30 "$work/flow.log"; echo "flow: the stock flow failed"; exit 1; }
 
 # Time the routed logic at each corner alone
-# The flow's own reports give only the worst of both corners in one session,
+# The flow's own reports give only the worst of both corners loaded together,
 # so each corner is timed here with its own Liberty and the flow's SPEF.
 results="$work/results/ihp-sg13g2/sentank_cal/base"
 kit="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"

@@ -83,4 +83,4 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **EN rising before the first clock edge.** With EN low from time zero and no event on it, Icarus and d_cosim leave the logic's flops unknown until the first CLK edge. If EN rises before that edge, the synchronizer never clears: Icarus then shows unknown outputs for good, and d_cosim shows code 0 with DONE never rising, because it reads unknowns as 0. Every bench raises EN after the first CLK edge. The reset test shows that with EN low the outputs are known from the first CLK edge on.
 
-**One slack for two corners.** The stock flow's final reports give the worst slack over both corners from one session. flow/run.sh times the routed logic again at each corner alone with the flow's SPEF, and the two agree with the flow's combined figures.
+**One slack for two corners.** The stock flow's final reports give the worst slack over both corners, from one OpenROAD run with both loaded. flow/run.sh times the routed logic again at each corner alone with the flow's SPEF, and the two agree with the flow's combined figures.
