@@ -12,16 +12,16 @@
 # and holds the search in reset. The Icarus reset test below shows what the
 # logic does with EN low from power-up.
 
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sentank import bench  # noqa: E402
 from sentank import logic  # noqa: E402
+from sentank import model  # noqa: E402
 
 LOGIC = ROOT / "rtl" / "sentank_cal.sv"
 RESET_TEST = ROOT / "rtl" / "sentank_cal_reset_tb.sv"
@@ -29,68 +29,24 @@ RESET_TEST = ROOT / "rtl" / "sentank_cal_reset_tb.sv"
 TIMEOUT_S = 600
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
+    env = bench.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD"))
     tools = [tool for tool in ("ngspice", "iverilog", "vvp") if shutil.which(tool) is None]
     if tools:
-        raise BenchError("not found: " + ", ".join(tools))
+        raise bench.BenchError("not found: " + ", ".join(tools))
     for path in (LOGIC, RESET_TEST):
         if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"])
-
-
-def run(command, folder, name):
-    """Run one tool in the bench folder, keep its log and return it."""
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} timed out after {TIMEOUT_S} s")
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} failed on {name} (exit {result.returncode}), see {name}.log")
-    for line in log.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
-
-
-def spice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    return run(["ngspice", "-b", f"{name}.sp"], folder, name)
+            raise bench.BenchError(f"{path} is missing")
+    return Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], float(env["SIGNOFF_VDD"])
 
 
 def model_amplitudes(folder, header):
     """Model amplitude at every capacitor and tail code, from one operating point."""
-    instances, prints = [], []
-    for cap in range(logic.CODES):
-        for tail in range(logic.CODES):
-            tails = " ".join("hi" if tail >> bit & 1 else "lo" for bit in range(logic.BITS))
-            caps = " ".join("hi" if cap >> bit & 1 else "lo" for bit in range(logic.BITS))
-            instances.append(f"nosc_{cap}_{tail} {tails} {caps} lo freq_{cap}_{tail} amp_{cap}_{tail} sentank_osc")
-            prints.append(f"print v(amp_{cap}_{tail})")
-    deck = f"""Sentank logic bench: model amplitudes
-.include {header}
-.model sentank_osc sentank_osc
-vhi hi 0 {{vdd}}
-vlo lo 0 0
-{chr(10).join(instances)}
-.control
-set num_threads=1
-op
-{chr(10).join(prints)}
-.endc
-.end
-"""
-    return logic.amplitudes(spice(folder, "amplitudes", deck))
+    cases = [(tail, cap, 0.0) for cap in range(logic.CODES) for tail in range(logic.CODES)]
+    log = bench.ngspice(folder, "amplitudes", model.operating_point_deck(header, cases))
+    outputs = model.operating_points(log, len(cases))
+    return {cap: [amp for _, amp in outputs[cap * logic.CODES:(cap + 1) * logic.CODES]]
+            for cap in range(logic.CODES)}
 
 
 def run_case(folder, header, vdd, cap, index, case):
@@ -98,20 +54,16 @@ def run_case(folder, header, vdd, cap, index, case):
     name = f"case{index:02d}"
     trace = folder / f"{name}.txt"
     trace.unlink(missing_ok=True)
-    spice(folder, name, logic.calibration_deck(header, cap, case.trip, trace.name))
+    bench.ngspice(folder, name, logic.calibration_deck(header, cap, case.trip, trace.name), TIMEOUT_S)
     if not trace.is_file():
-        raise BenchError(f"case {case.name}: ngspice wrote no trace")
+        raise bench.BenchError(f"case {case.name}: ngspice wrote no trace")
     columns = logic.trace(trace.read_text())
     if "v(en)" not in columns or columns["time"][-1] < logic.STOP_S * (1 - 1e-6):
-        raise BenchError(f"case {case.name}: trace is incomplete")
+        raise bench.BenchError(f"case {case.name}: trace is incomplete")
 
     # find the calibration windows from the EN edges
     level = vdd / 2
-    rises = logic.crossings(columns["time"], columns["v(en)"], level, True)
-    falls = logic.crossings(columns["time"], columns["v(en)"], level, False)
-    if len(rises) != 2 or len(falls) != 1:
-        raise BenchError(f"case {case.name}: EN rose {len(rises)} and fell {len(falls)} times")
-    windows = ((rises[0], falls[0]), (rises[1], columns["time"][-1]))
+    windows = logic.calibration_windows(columns, level)
 
     faults, results = [], []
     for number, (start, stop) in enumerate(windows, 1):
@@ -130,13 +82,13 @@ def run_case(folder, header, vdd, cap, index, case):
 
 def reset_test(folder):
     """Compile and run the Icarus reset test; returns its figures."""
-    run(["iverilog", "-g2012", "-Wall", "-o", "sentank_cal_reset_tb.vvp", str(RESET_TEST), str(LOGIC)],
-        folder, "reset_compile")
-    log = run(["vvp", "-n", "sentank_cal_reset_tb.vvp"], folder, "reset")
+    bench.run(["iverilog", "-g2012", "-Wall", "-o", "sentank_cal_reset_tb.vvp", str(RESET_TEST), str(LOGIC)],
+              folder, "reset_compile", TIMEOUT_S)
+    log = bench.run(["vvp", "-n", "sentank_cal_reset_tb.vvp"], folder, "reset", TIMEOUT_S)
     for line in log.splitlines():
-        if not logic.FIGURE.match(line) and line.strip():
+        if not bench.FIGURE.match(line) and line.strip():
             print(f"reset: {line.strip()}", flush=True)
-    return logic.figures(log, ("unknown_outputs", "failures"))
+    return bench.figures(log, ("unknown_outputs", "failures"), once=True)
 
 
 def main():
@@ -157,7 +109,7 @@ def main():
     # Compile the logic beside the decks, because ngspice lowercases the .model
     # line and a path with capitals then names no file. Compiling here rather
     # than reading build/rtl keeps a stale build from standing in for the source.
-    run(["iverilog", "-g2012", "-Wall", "-o", "sentank_cal.vvp", str(LOGIC)], folder, "compile")
+    bench.run(["iverilog", "-g2012", "-Wall", "-o", "sentank_cal.vvp", str(LOGIC)], folder, "compile", TIMEOUT_S)
 
     # calibrate at every trip point
     for index, case in enumerate(logic.cases(levels), 1):
@@ -178,6 +130,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError) as error:
+    except (bench.BenchError, ValueError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

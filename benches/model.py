@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Sentank Verilog-A model against the transistors."""
 
-import os
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sentank import bench  # noqa: E402
 from sentank import coil  # noqa: E402
 from sentank import model  # noqa: E402
-from sentank.phase_noise import figures  # noqa: E402
 
 CORE_LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_osc.spice", "benches/fixture.spice")
 BANK_LEVELS = ("circuits/sentank_bank.spice", "benches/fixture.spice")
@@ -38,35 +36,33 @@ def say(text):
         print(f"model: {text}", flush=True)
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit("model: not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def preamble(env, title, levels):
-    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in levels]
-    return "\n".join(lines) + "\n"
-
-
 def run(env, name, deck):
-    """Run one ngspice deck in the bench folder and return its log."""
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(deck)
     say(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
-    for line in log.splitlines():
-        if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line:
-            raise RuntimeError(f"{name}: {line.strip()}")
-    return log
+    return bench.ngspice(env["SIGNOFF_DIR"], name, deck, 1800)
+
+
+def ac_impedances(env, name, deck, f, codes):
+    """Differential impedance (real, imaginary) at f for each value of the deck's cap parameter."""
+    loop = f"""
+.control
+set num_threads=1
+set numdgt=12
+foreach code {" ".join(map(str, codes))}
+  alterparam cap=$code
+  reset
+  ac lin 1 {f:.9g} {f:.9g}
+  let z = v(outp) - v(outn)
+  let {name}_real_$code = real(z)
+  let {name}_imag_$code = imag(z)
+  print {name}_real_$code {name}_imag_$code
+  destroy all
+end
+.endc
+.end
+"""
+    names = [f"{name}_{part}_{code}" for code in codes for part in ("real", "imag")]
+    values = bench.figures(run(env, name, deck + loop), names)
+    return {code: (values[f"{name}_real_{code}"], values[f"{name}_imag_{code}"]) for code in codes}
 
 
 def bit_sources(prefix, code, node):
@@ -83,7 +79,7 @@ def core_run(env, cap, bead=0.0):
     name = f"core_cap{cap}" if bead == 0 else f"core_cap{cap}_bead{bead:g}"
     data = Path(env["SIGNOFF_DIR"]) / f"{name}.txt"
     data.unlink(missing_ok=True)
-    deck = preamble(env, f"Sentank model: core at capacitor code {cap}, bead step {bead:g}",
+    deck = bench.preamble(env, f"Sentank model: core at capacitor code {cap}, bead step {bead:g}",
                     CORE_LEVELS) + f"""
 vsup vdd 0 {{vdd}}
 vct vdd ct 0
@@ -149,7 +145,8 @@ def measure_core(name, text):
 
 # Bank alone and DAC alone
 def bank_run(env, f):
-    deck = preamble(env, "Sentank model: bank alone, each bit on its own and every bit on", BANK_LEVELS) + f"""
+    deck = bench.preamble(env, "Sentank model: bank alone, each bit on its own and every bit on",
+                          BANK_LEVELS) + f"""
 .param cap=0
 vsup vdd 0 {{vdd}}
 rbp outp vdd 10meg
@@ -166,30 +163,12 @@ iac outn outp dc 0 ac 1
 xdrv 0 0 0 0 0 b0 b1 b2 b3 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
 + bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
 xbank outp outn bank0 bank1 bank2 bank3 bankb0 bankb1 bankb2 bankb3 0 sentank_bank
-.control
-set num_threads=1
-set numdgt=12
-foreach code 0 1 2 4 8 15
-  alterparam cap=$code
-  reset
-  ac lin 1 {f:.9g} {f:.9g}
-  let z = v(outp) - v(outn)
-  let bank_real_$code = real(z)
-  let bank_imag_$code = imag(z)
-  print bank_real_$code bank_imag_$code
-  destroy all
-end
-.endc
-.end
 """
-    codes = (0, 1, 2, 4, 8, 15)
-    names = [f"bank_{part}_{code}" for code in codes for part in ("real", "imag")]
-    values = figures(run(env, "bank", deck), names)
-    return {code: (values[f"bank_real_{code}"], values[f"bank_imag_{code}"]) for code in codes}
+    return ac_impedances(env, "bank", deck, f, (0, 1, 2, 4, 8, 15))
 
 
 def dac_run(env):
-    deck = preamble(env, "Sentank model: tail DAC at code 1000", DAC_LEVELS) + f"""
+    deck = bench.preamble(env, "Sentank model: tail DAC at code 1000", DAC_LEVELS) + f"""
 vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
 xbias iref iunit idet vdd sentank_bias
@@ -214,14 +193,14 @@ end
 .endc
 .end
 """
-    return figures(run(env, "dac", deck), ("dac_itail",))["dac_itail"]
+    return bench.figures(run(env, "dac", deck), ("dac_itail",))["dac_itail"]
 
 
 # Drawn core with the tail off
 def core_ac_run(env, f):
     """Drawn core with the tail off at every bit off and every bit on."""
-    deck = preamble(env, "Sentank model: drawn core with the tail off, every bit off and on",
-                    CORE_LEVELS) + f"""
+    deck = bench.preamble(env, "Sentank model: drawn core with the tail off, every bit off and on",
+                          CORE_LEVELS) + f"""
 .param cap=0
 vsup vdd 0 {{vdd}}
 rbp outp vdd 10meg
@@ -238,53 +217,21 @@ rcap2 b_s b2 1k
 rcap3 b_s b3 1k
 iac outn outp dc 0 ac 1
 xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-.control
-set num_threads=1
-set numdgt=12
-foreach code 0 15
-  alterparam cap=$code
-  reset
-  ac lin 1 {f:.9g} {f:.9g}
-  let z = v(outp) - v(outn)
-  let core_real_$code = real(z)
-  let core_imag_$code = imag(z)
-  print core_real_$code core_imag_$code
-  destroy all
-end
-.endc
-.end
 """
-    names = [f"core_{part}_{code}" for code in (0, 15) for part in ("real", "imag")]
-    values = figures(run(env, "core_ac", deck), names)
-    return {code: (values[f"core_real_{code}"], values[f"core_imag_{code}"]) for code in (0, 15)}
+    return ac_impedances(env, "core_ac", deck, f, (0, 15))
 
 
 # Verilog-A model
 def model_run(env, name, parameters, cases):
-    """Operating point of the compiled model at each case (name: tail code, cap code, bead)."""
-    vdd = float(env["SIGNOFF_VDD"])
-    card = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
-    lines = ["Sentank model: Verilog-A model at the fitted parameters",
-             f".model sentank_fit sentank_osc {card}"]
-    lines += [f"vtail{bit} tail{bit} 0 0" for bit in range(4)]
-    lines += [f"vcap{bit} cap{bit} 0 0" for bit in range(4)]
-    lines += ["vbead bead 0 0",
-              "nosc tail0 tail1 tail2 tail3 cap0 cap1 cap2 cap3 bead freq amp sentank_fit",
-              ".control", "set num_threads=1", "set numdgt=12"]
-    for case, (tail, cap, bead) in cases.items():
-        for bit in range(4):
-            lines.append(f"alter vtail{bit} dc = {vdd if (tail >> bit) & 1 else 0:g}")
-            lines.append(f"alter vcap{bit} dc = {vdd if (cap >> bit) & 1 else 0:g}")
-        lines += [f"alter vbead dc = {bead:g}", "op", f"let freq_{case} = v(freq)",
-                  f"let amp_{case} = v(amp)", f"print freq_{case} amp_{case}", "destroy all"]
-    lines += [".endc", ".end", ""]
-    names = [f"{kind}_{case}" for case in cases for kind in ("freq", "amp")]
-    values = figures(run(env, name, "\n".join(lines)), names)
-    return {case: (values[f"freq_{case}"] * 1e9, values[f"amp_{case}"]) for case in cases}
+    """Frequency (Hz) and amplitude of the compiled model at each named case (tail code, cap code, bead)."""
+    deck = model.operating_point_deck(env["SIGNOFF_HEADER"], list(cases.values()), parameters)
+    outputs = model.operating_points(run(env, name, deck), len(cases))
+    return {case: (f * 1e9, amp) for case, (f, amp) in zip(cases, outputs)}
 
 
 def main():
-    env = environment()
+    env = bench.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                             "SIGNOFF_VDD"))
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     with_bead = corner == "tt"
@@ -415,6 +362,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (bench.BenchError, RuntimeError, ValueError) as error:
         print(f"model: failed: {error}", flush=True)
         sys.exit(1)

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Sentank phase-noise estimate at capacitor code 0."""
 
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sentank import bench  # noqa: E402
 from sentank import phase_noise as pn  # noqa: E402
 
 OFFSET = 1e6
@@ -20,32 +19,13 @@ LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_osc.spice",
           "circuits/sentank_top.spice", "benches/fixture.spice")
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit("phase_noise: not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
 def preamble(env, title):
-    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    return "\n".join(lines) + "\n"
+    return bench.preamble(env, title, LEVELS)
 
 
 def run(env, name, deck):
-    """Run one ngspice deck in the bench folder and return its log."""
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(deck)
     print(f"phase_noise: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SystemExit(f"phase_noise: ngspice failed on {name}, see {name}.log")
-    return log
+    return bench.ngspice(env["SIGNOFF_DIR"], name, deck)
 
 
 def calibration(env):
@@ -107,7 +87,7 @@ end
 .endc
 .end
 """
-    return pn.figures(run(env, "calibration", deck), ("cal_code", "cal_amp", "cal_f0"))
+    return bench.figures(run(env, "calibration", deck), ("cal_code", "cal_amp", "cal_f0"))
 
 
 def code_sources(code):
@@ -153,7 +133,7 @@ echo "pair_psd = $&psd"
 .endc
 .end
 """
-    return pn.figures(run(env, "pair_noise", deck), ("pair_itail", "pair_vtail", "pair_psd"))
+    return bench.figures(run(env, "pair_noise", deck), ("pair_itail", "pair_vtail", "pair_psd"))
 
 
 def tail_noise(env, code, vtail, f0):
@@ -172,7 +152,7 @@ echo "tail_psd_2f0 = $&high"
 .endc
 .end
 """
-    return pn.figures(run(env, "tail_noise", deck), ("tail_psd_offset", "tail_psd_2f0"))
+    return bench.figures(run(env, "tail_noise", deck), ("tail_psd_offset", "tail_psd_2f0"))
 
 
 def tail_share(env, code, f0):
@@ -192,7 +172,7 @@ echo "tail_share = $&share"
 .endc
 .end
 """
-    return pn.figures(run(env, "tail_share", deck), ("tail_share",))["tail_share"]
+    return bench.figures(run(env, "tail_share", deck), ("tail_share",))["tail_share"]
 
 
 def tank(env, code, f0):
@@ -231,7 +211,7 @@ wrdata tank.txt real(z) imag(z)
 
 
 def main():
-    env = environment()
+    env = bench.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
     temp = float(env["SIGNOFF_TEMP"])
 
     # calibrate, then take the pair and tail noise at the frozen code
@@ -265,4 +245,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (bench.BenchError, ValueError) as error:
+        sys.exit(f"phase_noise: {error}")

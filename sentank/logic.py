@@ -1,11 +1,11 @@
 """Calibration logic checks."""
 
-import math
-import re
 from dataclasses import dataclass
 
+from sentank.bench import number
+from sentank.model import BITS, code_bits, crossings, model_card
+
 CODES = 16
-BITS = 4
 
 # Amplitudes closer than this count as one level
 DISTINCT_V = 1e-6
@@ -19,9 +19,6 @@ DONE_LIMIT_S = 450e-9
 EN_RISES_S = (60e-9, 680e-9)
 EN_FALL_S = 580e-9
 STOP_S = 1180e-9
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-AMPLITUDE = re.compile(r"^\s*v\(amp_(\d+)_(\d+)\)\s*=\s*(\S+)\s*$")
 
 
 @dataclass(frozen=True)
@@ -41,47 +38,6 @@ class Result:
     low: bool
     high: bool
     done_s: float
-
-
-def number(text):
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number: {text!r}")
-    return value
-
-
-def figures(text, names):
-    """Pick 'name = number' lines; each name must appear exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in found:
-            raise ValueError(f"{match.group(1)} printed twice")
-        found[match.group(1)] = number(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError("missing: " + ", ".join(missing))
-    return found
-
-
-def amplitudes(text):
-    """Model amplitudes by capacitor code, each a list over tail codes 0 to 15."""
-    table = {}
-    for line in text.splitlines():
-        match = AMPLITUDE.match(line)
-        if not match:
-            continue
-        key = (int(match.group(1)), int(match.group(2)))
-        if key in table:
-            raise ValueError(f"amplitude at cap {key[0]}, tail {key[1]} printed twice")
-        table[key] = number(match.group(3))
-    missing = [(cap, tail) for cap in range(CODES) for tail in range(CODES) if (cap, tail) not in table]
-    if missing:
-        raise ValueError(f"{len(missing)} model amplitudes missing, first at cap {missing[0][0]}, "
-                         f"tail {missing[0][1]}")
-    return {cap: [table[(cap, tail)] for tail in range(CODES)] for cap in range(CODES)}
 
 
 def smallest_step(levels):
@@ -142,15 +98,24 @@ def trace(text):
     return columns
 
 
-def crossings(times, values, level, rising):
-    """Times at which a waveform crosses a level, interpolated between points."""
-    found = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        if (rising and before < level <= after) or (not rising and before >= level > after):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
+def enabled_windows(columns, level):
+    """Each stretch of EN high, from its rise to its fall or the end of the trace."""
+    times, enable = columns["time"], columns["v(en)"]
+    rises = crossings(times, enable, level, True)
+    falls = crossings(times, enable, level, False)
+    windows = []
+    for start in rises:
+        later = [t for t in falls if t > start]
+        windows.append((start, later[0] if later else times[-1]))
+    return windows
+
+
+def calibration_windows(columns, level):
+    """The two EN-high windows of a calibration deck: rise to fall, then rise to the end."""
+    windows = enabled_windows(columns, level)
+    if len(windows) != 2 or windows[-1][1] != columns["time"][-1]:
+        raise ValueError("EN edges are not rise, fall, rise")
+    return windows
 
 
 def value_at(times, values, when):
@@ -214,14 +179,13 @@ def same(first, second):
             + ", ".join(f"{key} {getattr(first, key):d} then {getattr(second, key):d}" for key in differ)]
 
 
-def calibration_deck(header, cap, trip, trace, parameters=""):
+def calibration_deck(header, cap, trip, trace, parameters=None):
     """ngspice deck of two calibrations around the model at one trip point."""
-    caps = " ".join("hi" if cap >> bit & 1 else "lo" for bit in range(BITS))
+    caps = code_bits(cap)
     (first, second), fall = EN_RISES_S, EN_FALL_S
-    model = f"sentank_osc {parameters}".strip()
     return f"""Sentank logic bench: calibration around the model
 .include {header}
-.model sentank_osc {model}
+{model_card(parameters)}
 .model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["./sentank_cal.vvp"] delay=100p)
 
 * Bridges and gates act within 100 ps, so that only the logic and the
@@ -250,7 +214,7 @@ acal [clk_d en_d cmp_d] [code3_d code2_d code1_d code0_d done_d low_d high_d] se
 aout [code3_d code2_d code1_d code0_d done_d low_d high_d] [code3 code2 code1 code0 done low high] logic_out
 
 * feed the code to the model and sample the comparator
-nosc code0 code1 code2 code3 {caps} lo freq amp sentank_osc
+nosc code0 code1 code2 code3 {caps} lo freq amp sentank_fit
 atrip [amp] [above_d] trip_point
 aclkb clk_d clkb_d logic_inv
 adecide above_d clkb_d NULL NULL cmp_d NULL decision

@@ -1,12 +1,18 @@
-"""Sentank oscillator model: waveform measures and parameters."""
+"""Sentank oscillator model: waveform measures, parameters and model runs."""
 
 import math
+import re
+
+from sentank import bench
 
 # Relative spread allowed between the time steps of one waveform
 STEP_TOLERANCE = 1e-3
 
 # Fewest rising crossings that a frequency is fitted to
 MIN_CROSSINGS = 20
+
+BITS = 4
+OUTPUT = re.compile(r"^\s*v\((freq|amp)(\d+)\)\s*=\s*(\S+)\s*$")
 
 
 def read_waveforms(text, count):
@@ -60,14 +66,19 @@ def trapezoidal_frequency(apparent, step):
     return math.tan(angle) / (math.pi * step)
 
 
-def rising_crossings(times, values, level=0.0):
-    """Times at which values rise through level, interpolated between samples."""
+def crossings(times, values, level, rising):
+    """Times at which values cross level, rising or falling, interpolated between samples."""
     found = []
     for k in range(len(values) - 1):
-        below, above = values[k] - level, values[k + 1] - level
-        if below < 0 <= above:
-            found.append(times[k] - below * (times[k + 1] - times[k]) / (above - below))
+        before, after = values[k], values[k + 1]
+        if (rising and before < level <= after) or (not rising and before >= level > after):
+            share = (level - before) / (after - before)
+            found.append(times[k] + share * (times[k + 1] - times[k]))
     return found
+
+
+def rising_crossings(times, values, level=0.0):
+    return crossings(times, values, level, True)
 
 
 def fit_period(crossings):
@@ -196,3 +207,42 @@ def worst_error_pct(model, reference):
     if not reference or set(model) != set(reference):
         raise ValueError("model and reference must cover the same cases")
     return max(relative_error_pct(model[key], reference[key]) for key in reference)
+
+
+def code_bits(code):
+    """Nodes hi and lo for the bits of a code, bit 0 first."""
+    return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(BITS))
+
+
+def model_card(parameters=None):
+    """The compiled model as sentank_fit, at its defaults or the given parameters."""
+    values = " ".join(f"{key}={value:.9g}" for key, value in (parameters or {}).items())
+    return f".model sentank_fit sentank_osc {values}".rstrip()
+
+
+def operating_point_deck(header, cases, parameters=None):
+    """ngspice deck of the compiled model at each case (tail code, capacitor code, bead), one instance each."""
+    lines = ["Sentank model: operating points", f".include {header}", model_card(parameters),
+             "vhi hi 0 {vdd}", "vlo lo 0 0"]
+    for k, (tail, cap, bead) in enumerate(cases):
+        lines += [f"vbead{k} bead{k} 0 {bead:g}",
+                  f"nosc{k} {code_bits(tail)} {code_bits(cap)} bead{k} freq{k} amp{k} sentank_fit"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
+    lines += [f"print v(freq{k}) v(amp{k})" for k in range(len(cases))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_points(log, count):
+    """Frequency (GHz) and amplitude (V) of each case, in order, from the deck's log."""
+    values = {}
+    for line in log.splitlines():
+        match = OUTPUT.match(line)
+        if match:
+            key = (match.group(1), int(match.group(2)))
+            if key in values:
+                raise ValueError(f"v({key[0]}{key[1]}) printed twice")
+            values[key] = bench.number(match.group(3))
+    if set(values) != {(kind, k) for kind in ("freq", "amp") for k in range(count)}:
+        raise ValueError(f"model printed {len(values)} of {2 * count} outputs")
+    return [(values[("freq", k)], values[("amp", k)]) for k in range(count)]

@@ -1,27 +1,8 @@
 """Leeson phase-noise estimate of the Sentank tank."""
 
 import math
-import re
 
 BOLTZMANN = 1.380649e-23
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def figures(text, names):
-    """Pick 'name = number' lines out of an ngspice log; every name must be there once or more."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise ValueError(f"{match.group(1)} is not finite: {line.strip()!r}")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError("missing from the simulation log: " + ", ".join(missing))
-    return found
 
 
 def tank_rp(amplitude, tail_current):

@@ -6,14 +6,14 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from sentank import logic
+from sentank import bench, logic, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sentank.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot")
-VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
+LIMITS = ROOT / "signoff" / "sentank.limits.toml"
 BEADS = (0.0, 0.001, 0.002, 0.005, 0.01)
 BEAD_CAPS = (0, 15)
 
@@ -35,30 +35,30 @@ def say(text):
     print(f"records: {text}", flush=True)
 
 
-def signoff_sim(bench, corner):
+def signoff_sim(name, corner):
     """Run one bench at one corner; returns signoff's output and the bench folder."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, name, "--corner", corner, "--samples", "0"]
     say(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     output = result.stdout + result.stderr
     if "exited with" in output or "Traceback" in output:
-        raise RecordError(f"{bench} at {corner} failed:\n{output}")
-    return output, ROOT / "build" / "signoff" / f"sentank.sim.{bench}" / "spec" / bench / corner
+        raise RecordError(f"{name} at {corner} failed:\n{output}")
+    return output, ROOT / "build" / "signoff" / f"sentank.sim.{name}" / "spec" / name / corner
 
 
-def sim_figures(output, bench, corner):
+def sim_figures(output, name, corner):
     """Figures from signoff sim's 'bench corner: a=1, b=2' line."""
     for line in output.splitlines():
         match = SIM_LINE.match(line.strip())
-        if match and match.group(1) == bench and match.group(2) == corner:
+        if match and match.group(1) == name and match.group(2) == corner:
             found = {}
             for item in match.group(3).split(","):
-                name, _, value = item.strip().partition("=")
+                figure, _, value = item.strip().partition("=")
                 if not value:
-                    raise RecordError(f"unreadable figure {item!r} from {bench} at {corner}")
-                found[name] = logic.number(value)
+                    raise RecordError(f"unreadable figure {item!r} from {name} at {corner}")
+                found[figure] = bench.number(value)
             return found
-    raise RecordError(f"{bench} printed no figures at {corner}")
+    raise RecordError(f"{name} printed no figures at {corner}")
 
 
 def model_parameters(log):
@@ -67,7 +67,7 @@ def model_parameters(log):
     for line in log.splitlines():
         match = PARAMETER.match(line.strip())
         if match:
-            parameters[match.group(1)] = logic.number(match.group(2))
+            parameters[match.group(1)] = bench.number(match.group(2))
             sources[match.group(1)] = match.group(3)
     needed = ["c0", "g0", "l", "iunit", "base", "amax", "vlogic"]
     needed += [f"{kind}{bit}" for kind in ("dc", "dg") for bit in range(logic.BITS)]
@@ -83,57 +83,32 @@ def transistor_points(log):
     for line in log.splitlines():
         match = CORE.match(line.strip())
         if match:
-            points[int(match.group(1))] = (logic.number(match.group(2)), logic.number(match.group(3)))
+            points[int(match.group(1))] = (bench.number(match.group(2)), bench.number(match.group(3)))
     if sorted(points) != [0, 1, 2, 4, 8, 15]:
         raise RecordError(f"model bench log holds core runs at codes {sorted(points)}")
     return points
 
 
-def card(parameters):
-    return " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+def corner_supplies():
+    """Supply of each corner, from the locked corners."""
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
 
 
-def header(folder, corner):
+def header(folder, corner, vdd):
     """Supply and the compiled model, in place of signoff's header."""
     osdi = ROOT / "build" / "model" / "sentank_osc.osdi"
     if not osdi.is_file():
         raise RecordError(f"{osdi} is not built (make model)")
     path = folder / "header.spice"
-    path.write_text(f"* {corner}\n.param vdd={VDD[corner]}\n.control\npre_osdi {osdi}\n.endc\n")
+    path.write_text(f"* {corner}\n.param vdd={vdd}\n.control\npre_osdi {osdi}\n.endc\n")
     return path
-
-
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
-        raise RecordError(f"ngspice failed on {folder / name}.sp")
-    return log
 
 
 def model_table(folder, head, parameters, cases):
     """Model frequency (GHz) and amplitude (V) for each case (tail code, cap code, bead)."""
-    lines = ["Sentank records: model operating points", f".include {head}",
-             f".model sentank_fit sentank_osc {card(parameters)}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
-    for number, (tail, cap, bead) in enumerate(cases):
-        tails = " ".join("hi" if tail >> bit & 1 else "lo" for bit in range(logic.BITS))
-        caps = " ".join("hi" if cap >> bit & 1 else "lo" for bit in range(logic.BITS))
-        lines += [f"vbead{number} bead{number} 0 {bead:g}",
-                  f"nosc{number} {tails} {caps} bead{number} freq{number} amp{number} sentank_fit"]
-    lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
-    lines += [f"print v(freq{number}) v(amp{number})" for number in range(len(cases))]
-    lines += [".endc", ".end", ""]
-    values = {}
-    for line in ngspice(folder, "model_table", "\n".join(lines)).splitlines():
-        match = re.match(r"^\s*v\((freq|amp)(\d+)\)\s*=\s*(\S+)\s*$", line)
-        if match:
-            values[(match.group(1), int(match.group(2)))] = logic.number(match.group(3))
-    if len(values) != 2 * len(cases):
-        raise RecordError(f"model table printed {len(values)} of {2 * len(cases)} values")
-    return [(values[("freq", k)], values[("amp", k)]) for k in range(len(cases))]
+    log = bench.ngspice(folder, "model_table", model.operating_point_deck(head, cases, parameters), 600)
+    return model.operating_points(log, len(cases))
 
 
 def calibrate(folder, head, parameters, cap, trip, vdd):
@@ -141,33 +116,29 @@ def calibrate(folder, head, parameters, cap, trip, vdd):
     name = f"calibrate_cap{cap}"
     trace = folder / f"{name}.txt"
     trace.unlink(missing_ok=True)
-    ngspice(folder, name, logic.calibration_deck(head, cap, trip, trace.name, card(parameters)))
+    bench.ngspice(folder, name, logic.calibration_deck(head, cap, trip, trace.name, parameters), 600)
     columns = logic.trace(trace.read_text())
     level = vdd / 2
-    rises = logic.crossings(columns["time"], columns["v(en)"], level, True)
-    falls = logic.crossings(columns["time"], columns["v(en)"], level, False)
-    if not rises or not falls:
-        raise RecordError(f"{name}: EN edges missing from the trace")
-    result, faults = logic.calibration(columns, rises[0], falls[0], level)
+    result, faults = logic.calibration(columns, *logic.calibration_windows(columns, level)[0], level)
     if result is None:
         raise RecordError(f"{name}: " + "; ".join(faults))
     return result, faults, columns
 
 
-def corner_records(corner, folder):
+def corner_records(corner, vdd, folder):
     """Parameters, calibrations at every capacitor code and the bead sweep at one corner."""
     folder.mkdir(parents=True, exist_ok=True)
     output, bench_folder = signoff_sim("model", corner)
     log = (bench_folder / "command.log").read_text()
     parameters, sources = model_parameters(log)
     points = transistor_points(log)
-    errors = logic.figures(log, ("freq_error_pct", "amp_error_pct"))
+    errors = bench.figures(log, ("freq_error_pct", "amp_error_pct"), once=True)
     say(f"{corner}: model against the transistors, frequency {errors['freq_error_pct']:.3f}%, "
         f"amplitude {errors['amp_error_pct']:.2f}%")
     trip = sim_figures(signoff_sim("comparator", corner)[0], "comparator", corner)["trip_amp_v"]
     say(f"{corner}: trip point {trip:.4f} V from the comparator bench")
 
-    head = header(folder, corner)
+    head = header(folder, corner, vdd)
     shutil.copyfile(ROOT / "build" / "rtl" / "sentank_cal.vvp", folder / "sentank_cal.vvp")
 
     # model at every tail and capacitor code, and the bead steps
@@ -181,7 +152,7 @@ def corner_records(corner, folder):
     # calibrate at every capacitor code
     calibrations = []
     for cap in range(logic.CODES):
-        result, faults, columns = calibrate(folder, head, parameters, cap, trip, VDD[corner])
+        result, faults, columns = calibrate(folder, head, parameters, cap, trip, vdd)
         level = levels[cap][result.code][1]
         checks = list(faults)
         if not AMPLITUDE_V[0] <= level <= AMPLITUDE_V[1]:
@@ -295,19 +266,20 @@ def write_markdown(path, records):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", help="default: every locked corner")
     parser.add_argument("--out", default="doc/records")
     args = parser.parse_args(argv)
     try:
+        supplies = corner_supplies()
         records = {}
-        for corner in args.corners:
-            if corner not in VDD:
+        for corner in args.corners or list(supplies):
+            if corner not in supplies:
                 raise RecordError(f"unknown corner {corner}")
-            records[corner] = corner_records(corner, ROOT / "build" / "records" / corner)
+            records[corner] = corner_records(corner, supplies[corner], ROOT / "build" / "records" / corner)
         out = ROOT / args.out
         write_csv(out.with_suffix(".csv"), records)
         failures = write_markdown(out.with_suffix(".md"), records)
-    except (RecordError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (RecordError, bench.BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         say(f"failed: {error}")
         return 1
     say(f"wrote {out.with_suffix('.md')} and {out.with_suffix('.csv')}, {len(failures)} failures listed")

@@ -94,19 +94,11 @@ def test_garbled_inputs_fail():
         logic.trace("\n".join(lines[:50] + [lines[50][:20]] + lines[51:]))
     with pytest.raises(ValueError):
         logic.trace(lines[0])
-    with pytest.raises(ValueError):
-        logic.amplitudes("v(amp_0_0) = 0.5\n")
-    with pytest.raises(ValueError):
-        logic.figures("failures = 0\n", ("failures", "unknown_outputs"))
-    with pytest.raises(ValueError):
-        logic.figures("failures = 0\nfailures = 1\nunknown_outputs = 0\n", ("failures", "unknown_outputs"))
-    with pytest.raises(ValueError):
-        logic.figures("failures = nan\nunknown_outputs = 0\n", ("failures", "unknown_outputs"))
 
 
-def test_amplitude_table_is_read():
-    text = "\n".join(f"v(amp_{cap}_{tail}) = {0.4 + 0.01 * cap + 0.05 * tail:.6e}"
-                     for cap in range(16) for tail in range(16))
-    table = logic.amplitudes("Doing analysis at TEMP = 27\n" + text)
-    assert table[3][2] == pytest.approx(0.53)
-    assert len(table) == 16 and all(len(levels) == 16 for levels in table.values())
+def test_enabled_windows():
+    columns = {"time": [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0], "v(en)": [0, 1.2, 1.2, 0, 0, 1.2, 1.2]}
+    windows = logic.enabled_windows(columns, 0.6)
+    assert len(windows) == 2
+    assert windows[0] == (pytest.approx(0.5), pytest.approx(2.5))
+    assert windows[1] == (pytest.approx(4.5), 6.0)

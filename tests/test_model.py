@@ -176,3 +176,27 @@ def test_no_oscillation_fails():
     short_times, short = sine(3.5e9, 0.6, stop=32e-9)
     with pytest.raises(ValueError):
         model.frequency(short_times, short)
+
+
+def test_operating_points_read_in_order():
+    log = "Doing analysis at TEMP = 27\n" + "\n".join(
+        f"v(freq{k}) = {3.9 - 0.1 * k:.6e}\nv(amp{k}) = {0.5 + 0.05 * k:.6e}" for k in range(3))
+    points = model.operating_points(log, 3)
+    assert points[0] == (pytest.approx(3.9), pytest.approx(0.5))
+    assert points[2] == (pytest.approx(3.7), pytest.approx(0.6))
+
+
+def test_operating_points_missing_or_repeated_fail():
+    with pytest.raises(ValueError):
+        model.operating_points("v(freq0) = 3.9\n", 1)
+    with pytest.raises(ValueError, match="twice"):
+        model.operating_points("v(freq0) = 3.9\nv(amp0) = 0.6\nv(amp0) = 0.7\n", 1)
+    with pytest.raises(ValueError):
+        model.operating_points("v(freq0) = nan\nv(amp0) = 0.6\n", 1)
+
+
+def test_operating_point_deck_codes():
+    deck = model.operating_point_deck("header.spice", [(8, 1, 0.001)], {"c0": 1.1e-12})
+    assert ".model sentank_fit sentank_osc c0=1.1e-12" in deck
+    assert "nosc0 lo lo lo hi hi lo lo lo bead0 freq0 amp0 sentank_fit" in deck
+    assert "vbead0 bead0 0 0.001" in deck

@@ -114,13 +114,3 @@ def test_tank_rp_known_value():
     assert pn.tank_rp(0.6, 3e-3) == pytest.approx(math.pi * 0.6 / 6e-3)
     with pytest.raises(ValueError):
         pn.tank_rp(0.6, 0.0)
-
-
-def test_figures_picks_and_insists():
-    log = "cal_code = 3\nnoise cal_amp = 1\ncal_amp = 0.61\n  cal_f0 = 3.9e9 \n"
-    found = pn.figures(log, ("cal_code", "cal_amp", "cal_f0"))
-    assert found == {"cal_code": 3.0, "cal_amp": 0.61, "cal_f0": 3.9e9}
-    with pytest.raises(ValueError):
-        pn.figures("cal_code = 3\n", ("cal_code", "cal_amp"))
-    with pytest.raises(ValueError):
-        pn.figures("cal_amp = nan\n", ("cal_amp",))
