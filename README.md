@@ -101,7 +101,7 @@ The extracted core costs CPU time in every bench that instantiates it. The table
 | whole sign-off on 8 cores, CPU | 213 min | 306 min | 1.44 |
 | whole sign-off on 8 cores, wall | 29.5 min | 44.6 min | 1.51 |
 
-The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. The whole `.ci/run` of commit cd8d3f9, which adds the model, logic and flow benches and two planted faults, took 18,059 CPU seconds and 2,535 seconds of wall time on this machine with nothing beside it. In single runs here the model bench took 151 to 162 CPU seconds at tt and 115 to 120 at the other corners, the logic bench 7 and the flow bench 98, together under a twentieth of the calibrations. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
+The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. The whole `.ci/run` of commit cd8d3f9, which adds the model, logic and flow benches and two planted faults, took 18,059 CPU seconds and 2,535 seconds of wall time on this machine with nothing beside it. The run of commit 040ffc8, which shares the command benches' runner and changes no circuit or bench figure, took 20,267 CPU seconds and 2,848 seconds on the same machine, also alone, and printed the same figures; the 12% between the two is the spread of one machine from run to run. In single runs here the model bench took 151 to 162 CPU seconds at tt and 115 to 120 at the other corners, the logic bench 7 and the flow bench 98, together under a twentieth of the calibrations. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
 
 ## Ports
 
@@ -188,7 +188,7 @@ Pass the tests with:
 make check
 ```
 
-It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 42 minutes on 8 cores (see Run time).
+It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 42 to 47 minutes on 8 cores (see Run time).
 
 ## What is open
 
