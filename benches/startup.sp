@@ -34,8 +34,7 @@ rcap3 b3_s b3 1k
 
 xip outp outn iref vref en clk b0 b1 b2 b3 c0 c1 c2 c3 cmp vdd 0 sentank_analog
 
-* Trapezoidal integration keeps the tank free of numerical damping; at 5 ps it
-* reads the frequency within 0.05% of a 2 ps Gear run, at 10 ps within 0.3%.
+* Trapezoidal integration keeps the tank free of numerical damping.
 .options method=trap reltol=1e-3
 .control
 set num_threads=1

@@ -34,8 +34,9 @@ rcap3 b3_s b3 1k
 
 xip outp outn iref vref en clk b0 b1 b2 b3 c0 c1 c2 c3 cmp vdd 0 sentank_analog
 
-* Trapezoidal integration keeps the tank free of numerical damping; at 5 ps it
-* reads the frequency within 0.05% of a 2 ps Gear run, at 10 ps within 0.3%.
+* Trapezoidal integration keeps the tank free of numerical damping. It runs the
+* tank slow by about (pi f h)^2 / 3 at a step h, 0.49% at 10 ps and 3.87 GHz
+* in the model bench, so at 5 ps both frequencies read 0.09 to 0.13% low.
 .options method=trap reltol=1e-3
 .control
 set num_threads=1

@@ -3,8 +3,8 @@
 * One unit is a cap_cmim pair around an NMOS switch. 8.4 um square gives
 * 106 fF (1.5 fF/um2 plus edge), so 53 fF differential when on. The switch
 * measured 37 Ohm at 20 um with VGS 1.08 V; 36 um gives about 21 Ohm and a
-* unit Q near 46 at 3.1 GHz by hand, where the bank bench reads 80 or more
-* over the corners. Off, its junctions leave about 8 fF differential,
+* unit Q near 46 at 3.1 GHz by hand, where the bank bench reads 77.6 at
+* ss_cold, its lowest. Off, its junctions leave about 8 fF differential,
 * a step of about 45 fF. The 49 kOhm rhigh bias holds both switch nodes at
 * SWB, ground when on and the supply when off, so the junctions stay reversed.
 .subckt sentank_bank_unit OUTP OUTN SW SWB VSS
@@ -19,9 +19,8 @@ xrb B SWB VSS rhigh w=0.5u l=18u
 .subckt sentank_bank OUTP OUTN BANK0 BANK1 BANK2 BANK3 BANKB0 BANKB1 BANKB2 BANKB3 VSS
 
 * Fixed tank capacitor, 698 fF. Two equal halves with their plates swapped
-* give each tank node the same bottom-plate load. The halves were 15.97 um
-* until the extracted core with its straps read 3.65 GHz at ss_cold with
-* every bit off; 15.2 um centres the band between ss_cold and ff_hot.
+* give each tank node the same bottom-plate load. 15.2 um centres the band of
+* the extracted core between ss_cold and ff_hot.
 xfixp OUTP OUTN cap_cmim w=15.2u l=15.2u
 xfixn OUTN OUTP cap_cmim w=15.2u l=15.2u
 

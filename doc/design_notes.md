@@ -38,7 +38,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Phase-noise stretch after the tail correction
 
-**Tail noise undercounted.** The first estimate converted the tail's noise near 2 f0 with 1/pi^2, as if only the fundamental of the pair's switching carried it to the carrier. The third harmonic carries it to the other sideband, and the two phase parts add, so the factor is 16/(9 pi^2). With it the estimate at ff_hot and capacitor code 0 fell from -114.3 to -113.83 dBc/Hz (`signoff sim signoff/sentank.toml phase_noise --corner ff_hot --samples 0`), and the stretch row missed by 0.17 dB.
+**Tail noise undercounted.** The first estimate converted the tail's noise near 2 f0 with 1/pi^2, as if only the fundamental of the pair's switching carried it to the carrier. The third harmonic carries it to the other sideband, and the two phase parts add, so the factor is 16/(9 pi^2). With it the estimate at ff_hot and capacitor code 0 rose from -114.3 to -113.83 dBc/Hz (0.47 dB worse) (`signoff sim signoff/sentank.toml phase_noise --corner ff_hot --samples 0`), and the stretch row missed by 0.17 dB.
 
 **Attempt 1, the DAC's own shunt.** The tail noise was taken as the DAC's short-circuit current, all of it reaching the pair. The DAC's output node carries the switch junctions, which take part of that current near 2 f0. An AC run of the DAC, the pair at its bias and a 1 Ohm sense between them now gives the share that reaches the pair's sources, 0.69 at ff_hot. The estimate became -114.21 dBc/Hz with F = 4.31 (tank 1, pair 2.59, tail 0.72), and the stretch row is met on the schematic. This was kept.
 
