@@ -1,17 +1,18 @@
 * Sentank tail DAC
 
-* Tail current 10 + 8 b3 + 4 b2 + 2 b1 + b0 units of 200 uA (2.0 to 5.0 mA),
-* every unit off while DACEN is low. A unit is a 12 um by 0.5 um mirror device
-* (two fingers) under a 12 um by 0.13 um switch. gm/ID 8 at L 0.5u gives
-* 16.9 uA/um (nmos_l0.5), VGS near 0.51 V and about 0.2 V of saturation
-* headroom. The switch sees VGS near 0.75 V and drops under 40 mV (a 20 um
-* switch measured 37 Ohm at VGS 1.08 V). Each segment is written as one
-* device of as many fingers as it has units, because a device of n units
-* draws the same mismatch as n separate units summed, and the layout draws
-* the units apart.
+* Tail current 10 + 8 b3 + 4 b2 + 2 b1 + b0 units of IUNIT, every unit off
+* while DACEN is low. The bias mirror sets the unit near 190 uA at tt, which
+* gives 1.7 mA at code 0 at ss_cold up to 5.2 mA at code 15 at ff_hot. A unit
+* is a 12 um by 0.5 um mirror device (two fingers) under a 12 um by 0.13 um
+* switch, sized for 200 uA. gm/ID 8 at L 0.5u gives 16.9 uA/um (nmos_l0.5),
+* VGS near 0.51 V and about 0.2 V of saturation headroom. The switch sees VGS
+* near 0.75 V and drops under 40 mV (a 20 um switch measured 37 Ohm at VGS
+* 1.08 V). Each segment is written as one device of as many fingers as it has
+* units, because a device of n units draws the same mismatch as n separate
+* units summed, and the layout draws the units apart.
 .subckt sentank_dac TAIL IUNIT DACEN DAC0 DAC1 DAC2 DAC3 VSS
 
-* gate line diode, one unit at 200 uA, no series resistor
+* gate line diode, one unit, no series resistor
 xdiode IUNIT IUNIT VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2
 
 * base segment, 10 units
