@@ -112,14 +112,14 @@ end
 
 * time the bias from power-up until IUNIT stays within 1% of its final value
 * The filter's pole sits near 12 kHz at tt and 8 kHz at ss_cold, so the run is
-* 400 us long at a coarse step.
+* 300 us long at a coarse step.
 save i(vunitp)
-tran 100n 400u
+tran 200n 300u
 let iup = i(vunitp)
 let iup_late = 0
 let iup_final = 0
-meas tran iup_late find iup at=350u
-meas tran iup_final find iup at=400u
+meas tran iup_late find iup at=250u
+meas tran iup_final find iup at=300u
 if iup_final > 0
   let drift = abs(iup_late - iup_final) / iup_final
   if drift < 1e-4
@@ -130,7 +130,7 @@ if iup_final > 0
     echo "unit current $&iua uA"
     echo "powerup_us = $&tus"
   else
-    echo "unit current still drifting at 350 us"
+    echo "unit current still drifting at 250 us"
   end
 else
   echo "unit current measure failed"
