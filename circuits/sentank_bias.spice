@@ -10,11 +10,11 @@ xdiode IREF IREF VDD VDD sg13_lv_pmos w=14u l=1u ng=2
 
 * filter the gate line, 2.2 MOhm and 5.1 pF at tt
 * The line never switches, so its pole can sit near 12 kHz, which takes the
-* diode's and IREF's noise at 1 MHz at least 33 dB down. rhigh (w 0.5u,
+* diode's and IREF's noise at 1 MHz 34 to 42 dB down. rhigh (w 0.5u,
 * 2.96 kOhm/um) reads 1.46 to 3.09 MOhm over the corners, and R C^2 stays
 * above 4e-17 with the output gates counted. The capacitor is a MIM, because
 * a thin-oxide MOS capacitor of the same value leaks 5 nA at ff_hot, which
-* moved the unit current by 3.6% through the resistor and added its
+* moved the unit current by 3.5% through the resistor and added its
 * gate-current noise, and a thick-oxide one is depleted at this bias.
 xfilter IREF GATE VDD rhigh w=0.5u l=68u b=9
 xcap GATE VDD cap_cmim w=58u l=58u
