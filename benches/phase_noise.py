@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Sentank phase-noise estimate at capacitor code 0."""
+"""Sentank phase-noise estimate at the calibrated tail code."""
 
+import math
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -9,9 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sentank import bench  # noqa: E402
+from sentank import model  # noqa: E402
 from sentank import phase_noise as pn  # noqa: E402
 
 OFFSET = 1e6
+
+# Every current step run takes the same fixed 10 ps step, so the trapezoidal
+# rule slows both by the same known amount, which is taken out again.
+STEP = 10e-12
+STOP = 61e-9
+WINDOW = (30e-9, 60e-9)
+
+# IREF of the chip bias fixture and the step applied either way
+IREF = 20e-6
+IREF_STEP = 0.025
 
 LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_osc.spice",
           "circuits/sentank_pair.spice", "circuits/sentank_dac.spice",
@@ -28,14 +41,14 @@ def run(env, name, deck):
     return bench.ngspice(env["SIGNOFF_DIR"], name, deck)
 
 
-def calibration(env):
+def calibration(env, cap):
     # Copy the compiled logic beside the deck, because ngspice lowercases the
     # .model line and a path with capitals then names no file.
     logic = ROOT / "build" / "rtl" / "sentank_cal.vvp"
     if not logic.is_file():
         raise SystemExit(f"phase_noise: {logic} is not built (make rtl)")
     shutil.copyfile(logic, Path(env["SIGNOFF_DIR"]) / "sentank_cal.vvp")
-    deck = preamble(env, "Sentank phase noise: calibration at cap code 0") + """
+    deck = preamble(env, f"Sentank phase noise: calibration at capacitor code {cap}") + """
 .model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["./sentank_cal.vvp"] delay=100p)
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
@@ -45,10 +58,7 @@ vclk clk_s 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 24.8n 50n)
 rclk clk_s clk 50
 ven en_s 0 pwl(0 0 60n 0 60.2n {vdd})
 ren en_s en 50
-rcap0 b0 0 1k
-rcap1 b1 0 1k
-rcap2 b2 0 1k
-rcap3 b3 0 1k
+""" + bit_sources("cap", cap, "b") + """
 xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top
 .options method=trap reltol=1e-3
 .control
@@ -90,12 +100,17 @@ end
     return bench.figures(run(env, "calibration", deck), ("cal_code", "cal_amp", "cal_f0"))
 
 
-def code_sources(code):
+def bit_sources(prefix, code, node):
+    """Static code sources through 1 kOhm, bit 0 first."""
     lines = []
     for bit in range(4):
         level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"vcode{bit} c{bit}_s 0 {level}\nrcode{bit} c{bit}_s c{bit} 1k")
+        lines.append(f"v{prefix}{bit} {node}{bit}_s 0 {level}\nr{prefix}{bit} {node}{bit}_s {node}{bit} 1k")
     return "\n".join(lines)
+
+
+def code_sources(code):
+    return bit_sources("code", code, "c")
 
 
 def tail_at_code(code):
@@ -124,8 +139,12 @@ set num_threads=1
 op
 let itail = (v(vdd) - v(outp) + v(vdd) - v(outn)) / 1
 let vtail = v(tail)
+let gm = @n.xpair.xm1.nsg13_lv_nmos[gm]
+let sid = @n.xpair.xm1.nsg13_lv_nmos[sid]
 echo "pair_itail = $&itail"
 echo "pair_vtail = $&vtail"
+echo "pair_gm = $&gm"
+echo "pair_sid_model = $&sid"
 noise v(outp,outn) vin lin 2 {f0:.6g} {1.001 * f0:.6g}
 setplot noise1
 let psd = onoise_spectrum[0]^2 / 2
@@ -133,7 +152,8 @@ echo "pair_psd = $&psd"
 .endc
 .end
 """
-    return bench.figures(run(env, "pair_noise", deck), ("pair_itail", "pair_vtail", "pair_psd"))
+    return bench.figures(run(env, "pair_noise", deck),
+                         ("pair_itail", "pair_vtail", "pair_gm", "pair_sid_model", "pair_psd"))
 
 
 def tail_noise(env, code, vtail, f0):
@@ -175,18 +195,17 @@ echo "tail_share = $&share"
     return bench.figures(run(env, "tail_share", deck), ("tail_share",))["tail_share"]
 
 
-def tank(env, code, f0):
+def tank(env, code, cap, f0):
+    """Resonance and loss of the tank with the tail off, at the frozen codes."""
     data = Path(env["SIGNOFF_DIR"]) / "tank.txt"
+    data.unlink(missing_ok=True)
     deck = preamble(env, "Sentank phase noise: tank at the frozen code") + f"""
 vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
 {code_sources(code)}
 ren en 0 1k
-rcap0 b0 0 1k
-rcap1 b1 0 1k
-rcap2 b2 0 1k
-rcap3 b3 0 1k
+{bit_sources("cap", cap, "b")}
 vclk clk 0 0
 xip outp outn iref vref en clk b0 b1 b2 b3 c0 c1 c2 c3 cmp vdd 0 sentank_analog
 iac outn outp dc 0 ac 1
@@ -199,48 +218,163 @@ wrdata tank.txt real(z) imag(z)
 .end
 """
     run(env, "tank", deck)
+    if not data.is_file():
+        raise bench.BenchError("the tank run wrote no sweep")
     freqs, reals, imags = [], [], []
     for line in data.read_text().splitlines():
         fields = [float(x) for x in line.split()]
-        if len(fields) != 4:
-            raise SystemExit(f"phase_noise: unreadable tank line {line!r}")
+        if len(fields) != 4 or fields[0] != fields[2]:
+            raise bench.BenchError(f"unreadable tank line {line!r}")
         freqs.append(fields[0])
         reals.append(fields[1])
         imags.append(fields[3])
-    return pn.resonance(freqs, reals, imags)
+    return freqs, reals, imags
+
+
+def current_run(env, code, cap, sign):
+    """Frequency, amplitude and tail current of the analog section with IREF stepped."""
+    name = "iref_down" if sign < 0 else "iref_up"
+    data = Path(env["SIGNOFF_DIR"]) / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    extra = sign * IREF_STEP * IREF
+    deck = preamble(env, f"Sentank phase noise: analog section with IREF {extra * 1e6:+.3g} uA") + f"""
+vsup vdd 0 {{vdd}}
+vct vdd ct 0
+xchip iref vref 0 sentank_chip_bias
+istep iref 0 dc {extra:.6g}
+xread outp outn vdd 0 sentank_readout
+ven en_s 0 pwl(0 0 2n 0 2.2n {{vdd}})
+ren en_s en 50
+{code_sources(code)}
+{bit_sources("cap", cap, "b")}
+xcoil outp outn ct sentank_coil
+xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
+xbias iref iunit idet vdd sentank_bias
+xdet outp outn vref idet vdet vth vdd 0 sentank_detector
+cvdet vdet 0 20f
+cvth vth 0 20f
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+save v(outp) v(outn) i(vct)
+tran {STEP:.6g} {STOP:.6g} {WINDOW[0]:.6g} {STEP:.6g}
+let vd = v(outp) - v(outn)
+wrdata {data.name} vd i(vct)
+.endc
+.end
+"""
+    run(env, name, deck)
+    if not data.is_file():
+        raise bench.BenchError(f"{name} wrote no waveform")
+    return measure(name, data.read_text())
+
+
+def measure(name, text):
+    """Frequency (trapezoidal rule taken out), amplitude and tail current over the window."""
+    times, (vd, itail) = model.read_waveforms(text, 2)
+    inside = [k for k, t in enumerate(times) if WINDOW[0] <= t <= WINDOW[1]]
+    if not inside or times[inside[0]] > WINDOW[0] + STEP or times[inside[-1]] < WINDOW[1] - STEP:
+        raise bench.BenchError(f"{name}: the waveform does not cover {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns")
+    times = [times[k] for k in inside]
+    vd = [vd[k] for k in inside]
+    itail = [itail[k] for k in inside]
+    step = model.uniform_step(times)
+    if abs(step / STEP - 1) > model.STEP_TOLERANCE:
+        raise bench.BenchError(f"{name}: step {step:.4g} s, not {STEP:.4g} s")
+    apparent, error = model.frequency(times, vd)
+    middle = len(times) // 2
+    first, _ = model.frequency(times[:middle], vd[:middle])
+    second, _ = model.frequency(times[middle:], vd[middle:])
+    amplitude = model.amplitude(times, vd)
+    current = model.cycle_mean(times, itail, vd)
+    if amplitude < 0.05 or current <= 0:
+        raise bench.BenchError(f"{name}: no oscillation (amplitude {amplitude:.4g} V, tail {current:.4g} A)")
+    result = {"f": model.trapezoidal_frequency(apparent, step), "error": error,
+              "drift_ppm": (second / first - 1) * 1e6, "amp": amplitude, "itail": current}
+    print(f"phase_noise: {name}: {result['f'] / 1e9:.6f} GHz (standard error {error / apparent * 1e6:.2f} ppm, "
+          f"second half {result['drift_ppm']:+.2f} ppm from the first), amplitude {amplitude:.4f} V, "
+          f"tail {current * 1e3:.4f} mA", flush=True)
+    return result
+
+
+def capacitor_code():
+    """Capacitor code from SIGNOFF_CAP_CODE, which `--at cap_code=15` sets, or 0."""
+    # SIGNOFF_CAP is taken: it names the corner's capacitor models.
+    text = os.environ.get("SIGNOFF_CAP_CODE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise bench.BenchError(f"SIGNOFF_CAP_CODE is not a number: {text!r}") from None
+    if not value.is_integer() or not 0 <= value <= 15:
+        raise bench.BenchError(f"SIGNOFF_CAP_CODE must be a capacitor code from 0 to 15, not {text!r}")
+    return int(value)
 
 
 def main():
     env = bench.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
     temp = float(env["SIGNOFF_TEMP"])
+    cap = capacitor_code()
+    print(f"phase_noise: capacitor code {cap}, offset {OFFSET / 1e6:g} MHz", flush=True)
 
-    # calibrate, then take the pair and tail noise at the frozen code
-    cal = calibration(env)
+    # calibrate and freeze the tail code
+    cal = calibration(env, cap)
     code = int(round(cal["cal_code"]))
-    f0 = cal["cal_f0"]
-    print(f"phase_noise: frozen code {code}, amplitude {cal['cal_amp']:.4f} V, f0 {f0 / 1e9:.4f} GHz")
+    print(f"phase_noise: frozen tail code {code}, amplitude {cal['cal_amp']:.4f} V, "
+          f"f0 {cal['cal_f0'] / 1e9:.4f} GHz in the calibration", flush=True)
+
+    # step IREF either way at the frozen codes
+    low = current_run(env, code, cap, -1)
+    high = current_run(env, code, cap, +1)
+    slope = pn.current_slope(low["f"], high["f"], low["itail"], high["itail"])
+    slope_error = math.hypot(low["error"], high["error"]) / (high["itail"] - low["itail"])
+    f0 = (low["f"] + high["f"]) / 2
+    amplitude = (low["amp"] + high["amp"]) / 2
+    current = (low["itail"] + high["itail"]) / 2
+    print(f"phase_noise: K = {slope / 1e9:+.4f} MHz/mA (standard error {slope_error / 1e9:.4f}) from "
+          f"{(high['itail'] - low['itail']) * 1e3:.4f} mA and {(high['f'] - low['f']) / 1e6:+.4f} MHz; "
+          f"mid-point {f0 / 1e9:.6f} GHz, {amplitude:.4f} V, {current * 1e3:.4f} mA", flush=True)
+
+    # take the pair's and the tail's noise at their bias
     pair = pair_noise(env, code, f0)
+    gamma = pn.pair_gamma(pair["pair_psd"], pair["pair_gm"], temp)
+    gamma_model = pn.pair_gamma(pair["pair_sid_model"], pair["pair_gm"], temp)
     tail = tail_noise(env, code, pair["pair_vtail"], f0)
     share = tail_share(env, code, f0)
+    print(f"phase_noise: pair gm {pair['pair_gm'] * 1e3:.3f} mS, gamma {gamma:.4f} from .noise "
+          f"({gamma_model:.4f} from the model's sid); tail {tail['tail_psd_offset']:.4g} A2/Hz at "
+          f"{OFFSET / 1e6:g} MHz and {tail['tail_psd_2f0']:.4g} A2/Hz at 2 f0, "
+          f"{share:.4f} of it reaching the pair", flush=True)
 
-    # loaded Q from the tank alone, scaled to the Rp seen in oscillation
-    f_r, rp_ac, q_ac = tank(env, code, f0)
-    rp = pn.tank_rp(cal["cal_amp"], pair["pair_itail"])
-    q = q_ac * min(1.0, rp / rp_ac)
-    print(f"phase_noise: tank alone {f_r / 1e9:.4f} GHz, Rp {rp_ac:.1f} Ohm, Q {q_ac:.2f}; "
-          f"in oscillation Rp {rp:.1f} Ohm, Q {q:.2f}")
+    # take the tank's loss from its own admittance at f0
+    freqs, reals, imags = tank(env, code, cap, f0)
+    f_r, rp_peak, q_ac = pn.resonance(freqs, reals, imags)
+    conductance = pn.conductance_at(freqs, reals, imags, f0)
+    inductance = pn.coil_inductance()
+    capacitance = pn.tank_capacitance(f0, inductance)
+    print(f"phase_noise: tank with the tail off peaks at {f_r / 1e9:.4f} GHz, {rp_peak:.1f} Ohm, Q {q_ac:.2f}; "
+          f"at f0 Rp {1 / conductance:.1f} Ohm; in oscillation 2 I / (pi A) gives "
+          f"{pn.tank_rp(amplitude, current):.1f} Ohm", flush=True)
+    print(f"phase_noise: L {inductance * 1e9:.5f} nH from the coil model, C {capacitance * 1e12:.4f} pF "
+          f"from L and f0", flush=True)
 
-    parts = pn.noise_parts(rp, temp, pair["pair_psd"], tail["tail_psd_2f0"] * share)
-    factor = sum(parts.values())
-    estimate = pn.leeson_dbc(f0, OFFSET, q, cal["cal_amp"], rp, factor, temp)
-    print(f"phase_noise: tail noise {tail['tail_psd_offset']:.3g} A2/Hz at the offset (amplitude only, "
-          f"not counted) and {tail['tail_psd_2f0']:.3g} A2/Hz at 2 f0, of which {share:.3f} "
-          f"reaches the pair")
-    print(f"phase_noise: noise factor {factor:.2f} from .noise of the pair and tail (an estimate), "
-          f"tail counted with 16/(9 pi^2) of its density at 2 f0")
-    for name, value in parts.items():
-        print(f"noise_factor_{name} = {value:.4f}")
-    print(f"pn_1mhz_dbc = {estimate:.2f}")
+    parts = pn.estimate(f0=f0, inductance=inductance, amplitude=amplitude, tail_current=current,
+                        tank_conductance=conductance, gamma=gamma, tail_2f0=tail["tail_psd_2f0"],
+                        tail_share=share, slope=slope, tail_offset=tail["tail_psd_offset"],
+                        temp_c=temp, offset=OFFSET)
+    tail_pa = math.sqrt(tail["tail_psd_offset"]) * 1e12
+    print(f"gamma = {gamma:.4f}")
+    print(f"tank_c_pf = {capacitance * 1e12:.5f}")
+    print(f"tank_rp_ohm = {1 / conductance:.2f}")
+    print(f"f0_ghz = {f0 / 1e9:.6f}")
+    print(f"amplitude_v = {amplitude:.5f}")
+    print(f"itail_ma = {current * 1e3:.5f}")
+    print(f"tail_code = {code}")
+    print(f"cap_code = {cap}")
+    print(f"k_mhz_per_ma = {slope / 1e9:.4f}")
+    print(f"tail_noise_pa = {tail_pa:.3f}")
+    for name in ("tank", "pair", "tail_2f0", "tail_offset"):
+        print(f"pn_{name}_dbc = {parts[name]:.2f}")
+    print(f"pn_1mhz_dbc = {parts['total']:.2f}")
     return 0
 
 
