@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sentank import bench  # noqa: E402
-from sentank import model  # noqa: E402
 from sentank import phase_noise as pn  # noqa: E402
 
 OFFSET = 1e6
@@ -266,34 +265,13 @@ wrdata {data.name} vd i(vct)
     run(env, name, deck)
     if not data.is_file():
         raise bench.BenchError(f"{name} wrote no waveform")
-    return measure(name, data.read_text())
-
-
-def measure(name, text):
-    """Frequency (trapezoidal rule taken out), amplitude and tail current over the window."""
-    times, (vd, itail) = model.read_waveforms(text, 2)
-    inside = [k for k, t in enumerate(times) if WINDOW[0] <= t <= WINDOW[1]]
-    if not inside or times[inside[0]] > WINDOW[0] + STEP or times[inside[-1]] < WINDOW[1] - STEP:
-        raise bench.BenchError(f"{name}: the waveform does not cover {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns")
-    times = [times[k] for k in inside]
-    vd = [vd[k] for k in inside]
-    itail = [itail[k] for k in inside]
-    step = model.uniform_step(times)
-    if abs(step / STEP - 1) > model.STEP_TOLERANCE:
-        raise bench.BenchError(f"{name}: step {step:.4g} s, not {STEP:.4g} s")
-    apparent, error = model.frequency(times, vd)
-    middle = len(times) // 2
-    first, _ = model.frequency(times[:middle], vd[:middle])
-    second, _ = model.frequency(times[middle:], vd[middle:])
-    amplitude = model.amplitude(times, vd)
-    current = model.cycle_mean(times, itail, vd)
-    if amplitude < 0.05 or current <= 0:
-        raise bench.BenchError(f"{name}: no oscillation (amplitude {amplitude:.4g} V, tail {current:.4g} A)")
-    result = {"f": model.trapezoidal_frequency(apparent, step), "error": error,
-              "drift_ppm": (second / first - 1) * 1e6, "amp": amplitude, "itail": current}
-    print(f"phase_noise: {name}: {result['f'] / 1e9:.6f} GHz (standard error {error / apparent * 1e6:.2f} ppm, "
-          f"second half {result['drift_ppm']:+.2f} ppm from the first), amplitude {amplitude:.4f} V, "
-          f"tail {current * 1e3:.4f} mA", flush=True)
+    try:
+        result = pn.oscillation(data.read_text(), STEP, WINDOW)
+    except ValueError as error:
+        raise bench.BenchError(f"{name}: {error}") from None
+    print(f"phase_noise: {name}: {result['f'] / 1e9:.6f} GHz (standard error "
+          f"{result['error'] / result['f'] * 1e6:.2f} ppm, second half {result['drift_ppm']:+.2f} ppm "
+          f"from the first), amplitude {result['amp']:.4f} V, tail {result['itail'] * 1e3:.4f} mA", flush=True)
     return result
 
 
@@ -302,12 +280,9 @@ def capacitor_code():
     # SIGNOFF_CAP is taken: it names the corner's capacitor models.
     text = os.environ.get("SIGNOFF_CAP_CODE", "0")
     try:
-        value = float(text)
-    except ValueError:
-        raise bench.BenchError(f"SIGNOFF_CAP_CODE is not a number: {text!r}") from None
-    if not value.is_integer() or not 0 <= value <= 15:
-        raise bench.BenchError(f"SIGNOFF_CAP_CODE must be a capacitor code from 0 to 15, not {text!r}")
-    return int(value)
+        return pn.capacitor_code(text)
+    except ValueError as error:
+        raise bench.BenchError(f"SIGNOFF_CAP_CODE: {error}") from None
 
 
 def main():

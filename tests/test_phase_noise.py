@@ -331,3 +331,66 @@ def test_estimate_rejects_missing_and_garbled_inputs():
                         ("inductance", None)):
         with pytest.raises(ValueError):
             pn.estimate(**ff_hot_case(**{name: value}))
+
+
+# Runs with IREF stepped
+def trapezoidal_run(f, amplitude, current, step=10e-12, start=30e-9, stop=61e-9, ripple=0.3e-3):
+    """wrdata text of vd and itail as a fixed-step trapezoidal run would show a tank at f."""
+    apparent = math.atan(math.pi * f * step) / (math.pi * step)
+    lines = []
+    for k in range(round(start / step), round(stop / step) + 1):
+        t = k * step
+        vd = amplitude * math.sin(2 * math.pi * apparent * t + 0.3)
+        itail = current + ripple * math.cos(4 * math.pi * apparent * t)
+        lines.append(f"{t:.12e} {vd:.12e} {t:.12e} {itail:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+WINDOW = (30e-9, 60e-9)
+
+
+def test_oscillation_known_run():
+    run = pn.oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3), 10e-12, WINDOW)
+    print(f"run: {run['f'] / 1e9:.6f} GHz, {run['amp']:.5f} V, {run['itail'] * 1e3:.5f} mA, "
+          f"halves {run['drift_ppm']:+.3f} ppm")
+    assert run["f"] == pytest.approx(4.026e9, abs=0, rel=1e-7)
+    assert run["amp"] == pytest.approx(0.60, abs=0, rel=1e-3)
+    assert run["itail"] == pytest.approx(2.3e-3, abs=0, rel=1e-3)
+    assert abs(run["drift_ppm"]) < 0.5
+
+
+def test_oscillation_gives_k_of_a_known_pair_of_runs():
+    # -11.2 MHz/mA over 0.1 mA is -1.12 MHz, 278 ppm at 4.026 GHz
+    low = pn.oscillation(trapezoidal_run(4.02656e9, 0.59, 2.25e-3), 10e-12, WINDOW)
+    high = pn.oscillation(trapezoidal_run(4.02544e9, 0.61, 2.35e-3), 10e-12, WINDOW)
+    slope = pn.current_slope(low["f"], high["f"], low["itail"], high["itail"])
+    print(f"K {slope / 1e9:.4f} MHz/mA")
+    assert slope / 1e9 == pytest.approx(-11.2, abs=0.01)
+    with pytest.raises(ValueError):
+        pn.current_slope(high["f"], low["f"], high["itail"], low["itail"])
+
+
+def test_oscillation_rejects_bad_runs():
+    good = trapezoidal_run(4.026e9, 0.60, 2.3e-3)
+    with pytest.raises(ValueError, match="not 5e-12"):
+        pn.oscillation(good, 5e-12, WINDOW)
+    with pytest.raises(ValueError, match="cover"):
+        pn.oscillation(good, 10e-12, (30e-9, 70e-9))
+    with pytest.raises(ValueError, match="cover"):
+        pn.oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3, start=40e-9), 10e-12, WINDOW)
+    with pytest.raises(ValueError, match="no oscillation"):
+        pn.oscillation(trapezoidal_run(4.026e9, 0.01, 2.3e-3), 10e-12, WINDOW)
+    with pytest.raises(ValueError, match="no oscillation"):
+        pn.oscillation(trapezoidal_run(4.026e9, 0.60, -2.3e-3, ripple=0.0), 10e-12, WINDOW)
+    with pytest.raises(ValueError):
+        pn.oscillation(good.replace("e-", "x-", 1), 10e-12, WINDOW)
+    with pytest.raises(ValueError):
+        pn.oscillation("", 10e-12, WINDOW)
+
+
+def test_capacitor_code():
+    assert pn.capacitor_code("0") == 0
+    assert pn.capacitor_code("15.0") == 15
+    for text in ("16", "-1", "1.5", "nan", "inf", "cap", "", None):
+        with pytest.raises(ValueError):
+            pn.capacitor_code(text)
