@@ -332,11 +332,14 @@ def main():
     print(f"phase_noise: L {inductance * 1e9:.5f} nH from the coil model, C {capacitance * 1e12:.4f} pF "
           f"from L and f0", flush=True)
 
+    # sum the four parts
     parts = pn.estimate(f0=f0, inductance=inductance, amplitude=amplitude, tail_current=current,
                         tank_conductance=conductance, gamma=gamma, tail_2f0=tail["tail_psd_2f0"],
                         tail_share=share, slope=slope, tail_offset=tail["tail_psd_offset"],
                         temp_c=temp, offset=OFFSET)
     tail_pa = math.sqrt(tail["tail_psd_offset"]) * 1e12
+    print(f"phase_noise: parts in dBc/Hz at {OFFSET / 1e6:g} MHz: " + ", ".join(
+        f"{name} {parts[name]:.2f}" for name in ("tank", "pair", "tail_2f0", "tail_offset")), flush=True)
     print(f"gamma = {gamma:.4f}")
     print(f"tank_c_pf = {capacitance * 1e12:.5f}")
     print(f"tank_rp_ohm = {1 / conductance:.2f}")
