@@ -5,7 +5,7 @@ Sentank comparator trip through the detector
 * supply, chip bias and the IP's bias mirror
 vsup vdd 0 {vdd}
 xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 rtail iunit 0 2k
 
 * differential amplitude ramp from 0.52 V to 0.66 V between 100 ns and 1100 ns

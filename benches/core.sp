@@ -30,7 +30,7 @@ rcap3 b_s b3 1k
 * the whole load of the tank: coil, oscillator, detector and readout
 xcoil outp outn ct sentank_coil
 xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 xdet outp outn vref idet vdet vth vdd 0 sentank_detector
 cvdet vdet 0 20f
 cvth vth 0 20f

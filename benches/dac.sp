@@ -6,7 +6,7 @@ Sentank tail DAC code step, tail noise and bias start-up
 * supply, bias, and the pair as the DAC's load with its drains at the supply
 vsup vdd 0 {vdd}
 xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 vtank vdd tank 0
 xpair tank tank tail 0 sentank_pair
@@ -26,7 +26,7 @@ xdac tail iunit dacen dac0 dac1 dac2 dac3 0 sentank_dac
 
 * load a copy of the chain at tail code 0 with the pair, for the tail's voltage
 xchipq irefq vrefq 0 sentank_chip_bias
-xbiasq irefq iunitq idetq vdd sentank_bias
+xbiasq irefq iunitq idetq vdd 0 sentank_bias
 rdetq idetq 0 40k
 xdacq tailq iunitq vdd 0 0 0 0 0 sentank_dac
 xpairq vdd vdd tailq 0 sentank_pair
@@ -34,7 +34,7 @@ xpairq vdd vdd tailq 0 sentank_pair
 * hold a second copy's tail at that voltage through a noiseless 1 Ohm sense
 * iprobe drives IREF only in the gain run.
 xchipn irefn vrefn 0 sentank_chip_bias
-xbiasn irefn iunitn idetn vdd sentank_bias
+xbiasn irefn iunitn idetn vdd 0 sentank_bias
 rdetn idetn 0 40k
 xdacn tailn iunitn vdd 0 0 0 0 0 sentank_dac
 vhold hold 0 dc 0.6 ac 1
@@ -45,7 +45,7 @@ iprobe 0 irefn dc 0 ac 0
 vsupp vddp 0 pwl(0 0 1u {vdd})
 irefp irefp 0 pwl(0 0 1u 20u)
 rrefp irefp 0 1meg
-xbiasp irefp iunitp idetp vddp sentank_bias
+xbiasp irefp iunitp idetp vddp 0 sentank_bias
 rdetp idetp 0 40k
 vunitp iunitp iunitd 0
 xdacp vddp iunitd 0 0 0 0 0 0 sentank_dac
@@ -111,15 +111,15 @@ else
 end
 
 * time the bias from power-up until IUNIT stays within 1% of its final value
-* The filter's pole sits near 12 kHz at tt and 8 kHz at ss_cold, so the run is
-* 300 us long at a coarse step.
+* The filter's pole sits near 12 kHz at tt and lower at ss_cold, where the
+* mirror's gates add to the MIM, so the run is 600 us long at a coarse step.
 save i(vunitp)
-tran 200n 300u
+tran 200n 600u
 let iup = i(vunitp)
 let iup_late = 0
 let iup_final = 0
-meas tran iup_late find iup at=250u
-meas tran iup_final find iup at=300u
+meas tran iup_late find iup at=500u
+meas tran iup_final find iup at=600u
 if iup_final > 0
   let drift = abs(iup_late - iup_final) / iup_final
   if drift < 1e-4
@@ -130,7 +130,7 @@ if iup_final > 0
     echo "unit current $&iua uA"
     echo "powerup_us = $&tus"
   else
-    echo "unit current still drifting at 250 us"
+    echo "unit current still drifting at 500 us"
   end
 else
   echo "unit current measure failed"

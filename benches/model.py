@@ -91,7 +91,7 @@ ren en_s en 50
 {bit_sources("cap", cap, "b")}
 xcoil outp outn ct sentank_coil bead={bead:g}
 xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 xdet outp outn vref idet vdet vth vdd 0 sentank_detector
 cvdet vdet 0 20f
 cvth vth 0 20f
@@ -171,7 +171,7 @@ def dac_run(env):
     deck = bench.preamble(env, "Sentank model: tail DAC at code 1000", DAC_LEVELS) + f"""
 vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 vtank vdd tank 0
 xpair tank tank tail 0 sentank_pair
@@ -206,7 +206,7 @@ vsup vdd 0 {{vdd}}
 rbp outp vdd 10meg
 rbn outn vdd 10meg
 xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 ren en 0 1k
 {bit_sources("code", TAIL_CODE, "c")}

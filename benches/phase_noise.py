@@ -116,7 +116,7 @@ def tail_at_code(code):
     """Supply, bias and the DAC enabled at the given code, driving node tail."""
     return f"""vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 ven en 0 {{vdd}}
 {code_sources(code)}
@@ -248,7 +248,7 @@ ren en_s en 50
 {bit_sources("cap", cap, "b")}
 xcoil outp outn ct sentank_coil
 xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-xbias iref iunit idet vdd sentank_bias
+xbias iref iunit idet vdd 0 sentank_bias
 xdet outp outn vref idet vdet vth vdd 0 sentank_detector
 cvdet vdet 0 20f
 cvth vth 0 20f
