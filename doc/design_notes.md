@@ -44,6 +44,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Attempt 2, a tail capacitor.** A 1.5 pF cap_cmim from the tail node to ground cut the tail's part to 0.13 and gave -114.49 dBc/Hz at ff_hot. It also raised the tank Rp seen in oscillation from 391 to 445 Ohm, because the pair now draws its tail current in narrower pulses, so code 0 already reached the threshold at ff_hot (HIGH raised, 0.653 V left uncontrolled) and core_rp_top (440 Ohm at most) would fail. It also took 0.8% off the frequency at capacitor code 0, which tuning_high cannot spare at ss_cold. The capacitor was not adopted.
 
+## Phase noise counted whole
+
+**Tail noise at the offset left out.** The estimate counted the tail's noise near 2 f0 and left out its noise at the 1 MHz offset, on the ground that it only modulates the amplitude. The frequency follows the tail current, because the amplitude moves the devices' capacitances, so that noise reaches the phase as K^2 S_I / (2 df^2). The pair's part was also taken at balance (2.53 at ff_hot, larger than its cycle average by gm Rp / 2), and Q was scaled down to the oscillation's Rp but never up. The bench now counts four parts in dBc/Hz (the tank's own loss from the AC run's real part, the pair's channel noise averaged over the cycle, the tail near 2 f0, and the tail at the offset through K measured from two runs with IREF stepped by 2.5% either way), with C from L and f0. On the unchanged circuit it read -118.34 dBc/Hz at tt, -110.59 at ss_cold and -111.14 at ff_hot, capacitor code 0 (`signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0` at commit da6b312, extracted core). K was -0.65, +13.74 and -11.26 MHz/mA and the tail noise at 1 MHz 305, 280 and 298 pA/sqrt(Hz). The binding row held by 0.41 dB at ss_cold, and the offset part was the largest at ss_cold and ff_hot. At capacitor code 15 every corner was better (-119.61, -116.15 and -112.54 dBc/Hz), so the bench stays at code 0.
+
+**Stretch attempt 1, the bias mirror's gate line filtered.** The PMOS diode of the bias mirror and IREF put 78% of the tail's noise at 1 MHz into the tail, multiplied about 100 times. A 2.2 MOhm rhigh and a 5.1 pF MIM between the diode and the mirror's outputs (pole near 12 kHz at tt) take them 34 to 42 dB down. A thin-oxide MOS capacitor leaked 5 nA at ff_hot through the resistor and moved the unit current by 3.5%, so a MIM was used. With the mirror's ratio lowered from 1:10 to 1:9 at the same time (code 0 below the trip, see below), the estimate read -118.25 dBc/Hz at tt, -116.09 at ss_cold and -111.81 at ff_hot (same command, commit ddad1bc). At ff_hot the frozen code rose from 0 to 2, where K is -18.1 MHz/mA, so the offset part stayed at -113.25 dBc/Hz with 169 pA/sqrt(Hz) of tail noise, most of it from the DAC's unit diode (51%) and the PMOS output feeding it (30%). The stretch row missed by 2.2 dB at ff_hot. The filter was kept.
+
+**Stretch attempt 2, four unit diodes on the DAC's gate line.** The core's unit diode and the PMOS output that feeds it reach the tail multiplied by 10 + CODE. Three more unit diodes in the bias block, fed by four times the PMOS current at the same density, keep the unit current and divide that noise by four. The DAC bench's tail noise at tail code 0 fell from 124 to 142 pA/sqrt(Hz) over the corners to 68 to 78, for about 0.57 mA more bias current (`signoff sim signoff/sentank.toml dac --corner CORNER --samples 0`). The estimate then read -118.10 dBc/Hz at tt, -117.87 at ss_cold and -115.02 at ff_hot at capacitor code 0, and -120.20, -120.24 and -117.89 at code 15 (commit 1f858cb, extracted core), so the stretch row is met at every corner. The extra mirror gates slow the bias's power-up to 183 us at ss_cold. This was kept.
+
+**Code 0 above the threshold.** At ff_hot with every capacitor bit off, code 0 (2.29 to 2.31 mA) already reached the trip (HIGH, 0.604 V against 0.608 V), and so it did at tt in two mismatch samples. The bias mirror's ratio came down from 1:10 to 1:9. Fixed-code runs of the extracted core then gave 0.518 V at tt, 0.462 V at ss_cold and 0.551 V at ff_hot at tail code 0 and capacitor code 0, 57 to 118 mV below each corner's trip, and 0.759 V at ss_cold at tail code 15 and capacitor code 15, 180 mV above it.
+
 ## Layout and extraction
 
 **Layout script out of memory.** The cap_cmim PCell has no Activ, so a size read from its Activ box was the width of an empty box, and the script drew an enormous TopVia2 array. The bank capacitor side is now the constant 8.4 um.
