@@ -63,7 +63,19 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+# tests and every configuration, then the CPU time of all that ran (user and
+# system, children included) and the wall time; the status is the checks' own
+check:
+	@mkdir -p build; start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory test signoff || status=1; \
+	end=$$(date +%s); \
+	times > build/check.times; \
+	awk -v wall=$$((end - start)) ' \
+	  function seconds(text) { sub(/s$$/, "", text); split(text, part, "m"); return part[1] * 60 + part[2] } \
+	  NR == 2 { user = seconds($$1); kernel = seconds($$2); \
+	    printf "check: CPU %.0f s (user %.0f s, system %.0f s), wall %d s\n", user + kernel, user, kernel, wall }' \
+	  build/check.times; \
+	exit $$status
 
 # main job: calibrate the whole circuit at typical and print its figures
 calibrate: setup all
