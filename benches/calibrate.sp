@@ -1,9 +1,8 @@
 Sentank calibration, whole circuit
 .include circuits/sentank_coil.spice
-.include circuits/sentank_osc.spice
-.include circuits/sentank_analog.spice
+.include circuits/sentank_drivers_gates.spice
 .include circuits/sentank_logic.spice
-.include circuits/sentank_top.spice
+.include circuits/sentank_top_gates.spice
 .include benches/fixture.spice
 .model sentank_cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sentank_cal.vvp"] delay=100p)
 
@@ -13,30 +12,38 @@ rsup vsup vdd 0.1
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
 
-* 20 MHz clock rising at 25 ns + k 50 ns, 200 ps edges through 50 Ohm
-vclk clk_s 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 24.8n 50n)
+* 20 MHz clock rising at 0.1 ns + k 50 ns, 200 ps edges through 50 Ohm
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 rclk clk_s clk 50
 
-* Calibration at cap code 15 from 60 ns, EN low at 580 ns, cap code 0 from 600 ns,
-* and again from 720 ns. EN rises after the first clock edge, because the logic
-* takes its reset from an event on EN or CLK.
-ven en_s 0 pwl(0 0 60n 0 60.2n {vdd} 580n {vdd} 580.2n 0 720n 0 720.2n {vdd})
+* Calibration at cap code 15 from 35.2 ns, EN low at 555.2 ns, cap code 0 from
+* 575.2 ns, and again from 695.2 ns. EN rises after the first rising clock
+* edge, because the logic takes its reset from a clock edge with EN low.
+ven en_s 0 pwl(0 0 35.1n 0 35.3n {vdd} 555.1n {vdd} 555.3n 0 695.1n 0 695.3n {vdd})
 ren en_s en 50
-vcap cap_s 0 pwl(0 {vdd} 600n {vdd} 600.2n 0)
+vcap cap_s 0 pwl(0 {vdd} 575.1n {vdd} 575.3n 0)
 rcap0 cap_s b0 1k
 rcap1 cap_s b1 1k
 rcap2 cap_s b2 1k
 rcap3 cap_s b3 1k
 
-xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top
+xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top_gates
 
-* Trapezoidal integration keeps the tank free of numerical damping; at 5 ps it
-* reads the frequency within 0.05% of a 2 ps Gear run, at 10 ps within 0.3%.
+* Trapezoidal integration keeps the tank free of numerical damping. At a fixed
+* 10 ps step it runs the tank 0.49% slow (3.8517 GHz against 3.8699 GHz at 2 ps,
+* capacitor code 0), and at 20 ps about four times that. No figure here reads
+* the frequency, and against 10 ps the 20 ps step moved the amplitudes by 2 to
+* 5 mV and every other figure by less.
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+
+* Hold the truncation tolerance at its default of 7. Ngspice lowers it to 1 for
+* a circuit with XSPICE devices, which rejected a sixth of the time points at a
+* 10 ps step.
+set xtrtol=7
 save v(vdd) v(outp) v(outn) v(done) v(low) v(high) v(code0) v(code1) v(code2) v(code3) i(vsup)
-tran 10p 1240n
+tran 20p 1215.1n
 let vd = v(outp) - v(outn)
 let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
@@ -45,12 +52,12 @@ let half = vsupply / 2
 * first calibration (cap 15), then the second (cap 0)
 foreach run 1 2
   if $run = 1
-    let ten = 60.1n
-    let tnext = 580n
+    let ten = 35.2n
+    let tnext = 555.1n
     let capcode = 15
   else
-    let ten = 720.1n
-    let tnext = 1240n
+    let ten = 695.2n
+    let tnext = 1215.1n
     let capcode = 0
   end
   let tdone = -1
