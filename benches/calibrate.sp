@@ -49,6 +49,16 @@ let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
 let half = vsupply / 2
 
+* supply current with EN low, well after the tail turned off
+let isleep = 1
+meas tran isleep avg i(vsup) from=640n to=690n
+if isleep < 0
+  let iddoff = -isleep * 1e3
+  echo "idd_off_ma = $&iddoff"
+else
+  echo "EN-low current measure failed"
+end
+
 * first calibration (cap 15), then the second (cap 0)
 foreach run 1 2
   if $run = 1
@@ -71,13 +81,36 @@ foreach run 1 2
   meas tran vmin min vd from=$&wstart to=$&wstop
   meas tran isup avg i(vsup) from=$&wstart to=$&wstop
   let code = 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
-  let flags = 2*(v(low) gt half) + (v(high) gt half)
+  let lowbit = v(low) gt half
+  let highbit = v(high) gt half
+  let codef = -1
+  let lowflag = -1
+  let highflag = -1
+  let isearch = 1
   meas tran codef find code at=$&wstart
-  meas tran flagf find flags at=$&wstart
+  meas tran lowflag find lowbit at=$&wstart
+  meas tran highflag find highbit at=$&wstart
   if tdone > ten
+    meas tran isearch avg i(vsup) from=$&ten to=$&tdone
     let freeze = (tdone - ten) * 1e9
-    echo "cap code $&capcode: frozen tail code $&codef, flags (low, high) $&flagf"
+    echo "cap code $&capcode: frozen tail code $&codef"
     echo "freeze_ns = $&freeze"
+    if lowflag > -1
+      if highflag > -1
+        echo "low_flag = $&lowflag"
+        echo "high_flag = $&highflag"
+      else
+        echo "HIGH measure failed at cap code $&capcode"
+      end
+    else
+      echo "LOW measure failed at cap code $&capcode"
+    end
+    if isearch < 0
+      let idds = -isearch * 1e3
+      echo "idd_search_ma = $&idds"
+    else
+      echo "search current measure failed at cap code $&capcode"
+    end
     if wstop < tnext
       if vmax > 0
         let amp = (vmax - vmin) / 2

@@ -28,7 +28,8 @@ IREF_STEP = 0.025
 LEVELS = ("circuits/sentank_coil.spice", "circuits/sentank_osc.spice",
           "circuits/sentank_pair.spice", "circuits/sentank_dac.spice",
           "circuits/sentank_analog.spice", "circuits/sentank_logic.spice",
-          "circuits/sentank_top.spice", "benches/fixture.spice")
+          "circuits/sentank_drivers_gates.spice", "circuits/sentank_top_gates.spice",
+          "benches/fixture.spice")
 
 
 def preamble(env, title):
@@ -53,31 +54,32 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
-vclk clk_s 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 24.8n 50n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 60n 0 60.2n {vdd})
+ven en_s 0 pwl(0 0 35.1n 0 35.3n {vdd})
 ren en_s en 50
 """ + bit_sources("cap", cap, "b") + """
-xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top
+xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top_gates
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+set xtrtol=7
 save v(vdd) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3)
-tran 10p 580n
+tran 10p 555.1n
 let vd = v(outp) - v(outn)
 let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
 let half = vsupply / 2
 let tdone = -1
 meas tran tdone when v(done)=half rise=1
-if tdone > 60n
+if tdone > 35.2n
   let wstart = tdone + 10n
   let vmax = -1
   let vmin = 1
   let t1 = -1
   let t2 = -1
-  meas tran vmax max vd from=$&wstart to=575n
-  meas tran vmin min vd from=$&wstart to=575n
+  meas tran vmax max vd from=$&wstart to=550.1n
+  meas tran vmin min vd from=$&wstart to=550.1n
   meas tran t1 when vd=0 rise=1 td=$&wstart
   meas tran t2 when vd=0 rise=41 td=$&wstart
   let code = 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)

@@ -31,7 +31,7 @@ xwc2 BANKB2 VSS cparasitic c=10f
 xwc3 BANKB3 VSS cparasitic c=10f
 
 * bias, detector, comparator and logic
-xbias IREF IUNIT IDET VDD sentank_bias
+xbias IREF IUNIT IDET VDD VSS sentank_bias
 xdet OUTP OUTN VREF IDET VDET VTH VDD VSS sentank_detector
 xcmp VDET VTH CLK CMP VDD VSS sentank_comparator
 xlogic CLK EN CMP CODE0 CODE1 CODE2 CODE3 DONE LOW HIGH VDD VSS sentank_logic
