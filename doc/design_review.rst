@@ -181,3 +181,132 @@ and hand calculation only. Bench names refer to
        extracted calibration is timed against the schematic's on one machine.
      - the run-time table in ``README.md``.
 
+
+Review of the release with every row met
+----------------------------------------
+
+The release that met every row of the specification was read again, with
+runs: the layout was re-extracted with resistance and the core bench run on
+it, the phase-noise bench was rerun at ff_hot, the core was run at four tail
+codes and with IREF stepped, and ``.noise`` was run device by device on the
+pair and the tail. P1 to P4 are closed below. P5 to P8 concern the layout and
+are left to the repair of the core's layout that follows, P9 to the
+impulse-sensitivity method and the model's refit after it, and P10 and P11 to
+the frequency readout and power-down work after that; until then each is open
+and says so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The estimate left out the tail's and the bias chain's noise at the
+       offset. The frequency follows the tail current through the amplitude's
+       hold on the devices' capacitances (K = df/dI about -11.2 MHz/mA at
+       ff_hot, capacitor code 0 and tail code 0, of the other sign and larger
+       at ss_cold), and the tail's noise at 1 MHz was 8.87e-20 A^2/Hz, 78% of
+       it from the bias mirror's PMOS diode, so K^2 S_I / (2 df^2) alone was
+       about -112.6 dBc/Hz against the -113.96 dBc/Hz printed.
+     - puts phase_noise at risk at ss_cold and ff_hot
+     - The estimate counts the term, with K measured by the bench from two
+       runs with IREF stepped 2.5% either way and S_I from ``.noise`` of the
+       chain from IREF to the tail. The bias mirror's gate line is filtered
+       (2.2 MOhm rhigh, 5.1 pF MIM), and three more unit diodes share the
+       DAC's gate line, so the tail noise at 1 MHz and tail code 0 fell from
+       between 255 and 298 pA/sqrt(Hz) over the corners to between 68 and
+       78.
+     - bench ``phase_noise`` prints pn_tail_offset_dbc, k_mhz_per_ma and
+       tail_noise_pa at every corner; bench ``dac`` holds tail_noise_pa to at
+       most 120 pA/sqrt(Hz) (row dac_tail_noise), and fault
+       bias_filter_shorted fails that row. The impulse-sensitivity bench that
+       reproduces K is later work.
+   * - P2
+     - The pair's part of the noise factor (2.53 at ff_hot) was a device's
+       drain noise at balance, larger than its cycle average by gm Rp / 2.
+     - about 1.5 dB pessimistic
+     - The pair's noise is 4kT gamma times its cycle-averaged conductance
+       2 I / (pi A), with gamma from ``.noise`` of a pair device at its bias
+       (0.89 to 0.92).
+     - ``tests/test_phase_noise.py`` (known answers for the pair's density,
+       a factor of 2 caught); bench ``phase_noise`` prints pn_pair_dbc and
+       gamma.
+   * - P3
+     - Q was scaled down to the oscillation's Rp but never up, and the tank's
+       noise was taken at the oscillation's Rp (411.6 Ohm) rather than the
+       tank's own (366.1 Ohm).
+     - about 0.5 dB pessimistic net
+     - C comes from the coil model's L and f0, and the tank's noise from the
+       real part of its admittance at f0 in the AC run.
+     - ``tests/test_phase_noise.py`` (a test that moves only the tank term
+       with Rp at fixed C, and one against the ideal tank's closed form);
+       bench ``phase_noise`` prints pn_tank_dbc, tank_c_pf and tank_rp_ohm.
+   * - P4
+     - Code 0 already reached the threshold at ff_hot with every capacitor bit
+       off (HIGH at 0.604 V) and at tt in two mismatch samples, because the
+       lowest tail current (2.29 to 2.31 mA at ff_hot) was above what
+       core_rp_top's reason assumed.
+     - minor; the amplitude stayed in the window
+     - The bias mirror's ratio fell from 1:10 to 1:9, so code 0 lies 57 to
+       118 mV below each corner's trip in fixed-code runs of the extracted
+       core, and code 15 still reaches 0.759 V at ss_cold with every bit on.
+       core_rp_top and core_rp_bottom now state what they guard at the new
+       unit current, and core_rp_bottom rose to 226 Ohm to match.
+     - bench ``calibrate`` prints high_flag and low_flag for both
+       calibrations, held at 0 by rows cal_high_flag and cal_low_flag at every
+       corner and cal_high_flag_mismatch and cal_low_flag_mismatch in every
+       mismatch sample.
+   * - P5
+     - Each bank branch reaches its plates through single Via1 and Via2 cuts
+       and narrow Metal4 feeds, 23 to 34 Ohm; on Magic's RC extraction Rp
+       with every bit on fell from 277.3 to 208.5 Ohm at ss_cold.
+     - high
+     - Open: via arrays and short, wide feeds, with an RC record before and
+       after, in the repair of the core's layout.
+     - not covered yet; sign-off extracts capacitance only.
+   * - P6
+     - The tail's path and return exceed the kit's current densities at 5 mA,
+       and the tie ring carries the return.
+     - high, reliability
+     - Open: the path sized for code 15, an upper-metal VSS bus and guard
+       rings, in the repair of the core's layout.
+     - not covered yet.
+   * - P7
+     - The bank's control lines run under one tank node, so their coupling
+       to OUTP and OUTN differs by up to a factor of two.
+     - low to medium
+     - Open: mirrored or centred control lines, in the repair of the core's
+       layout.
+     - not covered yet.
+   * - P8
+     - The kit's DRC deck misses two wide lines that face each other.
+     - tool
+     - Open: the pending row kit_deck_wide_facing_lines is to be reworded as a
+       tool row with its case, in the repair of the core's layout.
+     - ``benches/rules.py`` (row wide_metal_spacing) stands in.
+   * - P9
+     - The model reads 1.30% low in frequency and 11.7% low in amplitude at
+       ff_hot and the calibrated tail code 0, because it has no conductance
+       term in frequency or amplitude and is compared only at tail code 1000.
+     - major for the model's users
+     - Open: the model's refit at the calibrated codes, with the
+       impulse-sensitivity method.
+     - not covered yet; model_frequency compares at tail code 1000 only.
+   * - P10
+     - The comparator is clocked after DONE, and its kicks reach the tank
+       through the detector's coupling capacitors.
+     - minor
+     - Open: the comparator's clock stopped after DONE, with the frequency
+       readout.
+     - not covered yet.
+   * - P11
+     - The IP draws current with EN low.
+     - minor for a wearable
+     - Open: a power-down state under 1 uA with its wake-up time, with the
+       frequency readout. The unit diodes added for P1 raise the EN-low
+       current (idd_off_ma in the calibrate bench).
+     - not covered yet.
