@@ -121,7 +121,8 @@ and hand calculation only. Bench names refer to
      - puts phase_noise_stretch at risk
      - The factor is 16/(9 pi^2), and only the share of the DAC's noise that
        reaches the pair's sources (0.69 at ff_hot) is counted. A 1.5 pF tail
-       capacitor was tried and rejected (doc/design_notes.md).
+       capacitor was tried and rejected (design notes, "Phase-noise stretch
+       after the tail correction").
      - ``tests/test_phase_noise.py`` holds the factor and the tail part at the
        ff_hot densities; bench ``phase_noise`` prints F's three parts
        (noise_factor_tank, _pair and _tail) at every corner.
@@ -179,7 +180,7 @@ and hand calculation only. Bench names refer to
      - minor
      - Units of a segment and the pair's fingers share their nets, and one
        extracted calibration is timed against the schematic's on one machine.
-     - the run-time table in ``README.md``.
+     - the README's run-time table.
 
 
 Review of the release with every row met

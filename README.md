@@ -4,12 +4,12 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ```
  VDD ──┬──────────── coil centre tap (coil model, outside the core)
-       │        OUTP ═══ coil ═══ OUTN ─── readout (15 fF, 10 kOhm per side at most)
+       │        OUTP ═══ coil ═══ OUTN ─── readout (at most 15 fF, at least 10 kOhm per side)
        │          ║                 ║
        │   ┌──────╨─────── core ────╨──────┐
        │   │  NMOS cross-coupled pair      │
        │   │  4-bit cap_cmim bank ◄─ CAP[3:0]
-       │   │  tail DAC: 10 + 15 units of 200 uA ◄─ CODE[3:0], EN
+       │   │  tail DAC: 10 + CODE units of 190 uA ◄─ CODE[3:0], EN
        │   └───────────────────────────────┘
        │          ▼ (AC coupled)
        │   peak detector ── VDET ──► StrongARM ── CMP ──► calibration logic ──► CODE[3:0], DONE, LOW, HIGH

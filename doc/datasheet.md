@@ -8,12 +8,12 @@ The IP is built from sg13_lv MOS devices only and runs from 1.2 V (1.08 to 1.32 
 
 ```
  VDD ──┬──────────── coil centre tap
-       │        OUTP ═══ coil ═══ OUTN ─── your readout (15 fF, 10 kOhm per side at most)
+       │        OUTP ═══ coil ═══ OUTN ─── your readout (at most 15 fF, at least 10 kOhm per side)
        │          ║                 ║
        │   ┌──────╨─────── core ────╨──────┐
        │   │  NMOS cross-coupled pair      │
        │   │  4-bit cap_cmim bank ◄─ CAP[3:0]
-       │   │  tail DAC: 10 + CODE units of 200 uA ◄─ CODE[3:0], EN
+       │   │  tail DAC: 10 + CODE units of 190 uA ◄─ CODE[3:0], EN
        │   └───────────────────────────────┘
        │          ▼ (AC coupled)
        │   peak detector ── VDET ──► StrongARM ── CMP ──► calibration logic ──► CODE[3:0], DONE, LOW, HIGH

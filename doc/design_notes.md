@@ -68,7 +68,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Bias lines shorted in LVS.** BANKB1 was shorted to BANKB2 and BANKB3 because the bias joins started from a running maximum of 0 rather than minus infinity and ran up to the top edge. The script now starts from minus infinity.
 
-**Straps longer than planned.** The fixed-capacitor halves are stacked on the axis between the straps so that both tank nodes are wired alike, which makes the bank zone about 41 um tall. The straps became 53 um long at a 23 um spacing, a loop of 44 pH that the coil model now adds to its Greenhouse sum (sentank/straps.py). Their 0.19 Ohm is not in the coil model, because with it the coil can no longer be derated to a flat Q of 10; layout/README.md estimates that it lowers the tank Q from 10 to about 9.7.
+**Straps longer than planned.** The fixed-capacitor halves are stacked on the axis between the straps so that both tank nodes are wired alike, which makes the bank zone about 41 um tall. The straps became 53 um long at a 23 um spacing, a loop of 44 pH that the coil model now adds to its Greenhouse sum (sentank/straps.py). Their 0.19 Ohm is not in the coil model, because with it the coil can no longer be derated to a flat Q of 10; the layout notes estimate that it lowers the tank Q from 10 to about 9.7.
 
 **Extracted core too slow.** Magic writes every finger as a device of its own, so the extracted core held 377 MOS devices (76 of them shorted dummies) against 28 in the schematic, and the core bench took 261 CPU seconds at tt against 64 after the fix. sentank/extraction.py merges the fingers that share all their nets back into one device of as many fingers, with their junction areas and perimeters summed, and drops the shorted dummies. The sign-off configurations name the merged netlist as the core's extraction, and every parasitic capacitor is kept. Note that the two forms do not simulate alike: the kit's PSP model gives a 9-finger bank switch, off, 14.8 fF of drain capacitance as one device of 9 fingers and 21.2 fF as 9 devices of one finger, because it counts each lone finger's gate edge and overlap in full. The merged form is the one that the schematic and the kit's own multi-finger formulas use, and the core bench's Rp at tt moves from 366.7 (single fingers) to 373.0 Ohm (merged).
 
@@ -85,7 +85,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Amplitude error.** The model's amplitude reads 13 to 17% high at capacitor code 15, because its G has no term that follows the frequency. The coil's series resistance alone, seen as R / (omega L)^2 across the tank, adds about 0.69 mS between code 0 and code 15 at tt, against 0.36 mS from the bank.
 
-**Amplitude at the calibrated codes.** The model is fitted at tail code 1000, where the amplitude is about 0.95 V and the pair spends part of each cycle in triode, which adds loss. At the calibrated amplitudes near 0.6 V that loss is gone, so the model reads low there: at tt and capacitor code 0 it gives 0.56 V at tail code 1, where the calibrate bench froze code 1 at 0.631 V. The calibrations of `make records` therefore freeze one code above the transistors' at low capacitor codes, and doc/records.md says so. The model is not refitted at a second point, because the specification compares it with the transistors on frequency.
+**Amplitude at the calibrated codes.** The model is fitted at tail code 1000, where the amplitude is about 0.95 V and the pair spends part of each cycle in triode, which adds loss. At the calibrated amplitudes near 0.6 V that loss is gone, so the model reads low there: at tt and capacitor code 0 it gives 0.56 V at tail code 1, where the calibrate bench froze code 1 at 0.631 V. The calibrations of `make records` therefore freeze one code above the transistors' at low capacitor codes, and the model records say so. The model is not refitted at a second point, because the specification compares it with the transistors on frequency.
 
 ## Logic and flow
 
