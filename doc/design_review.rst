@@ -169,8 +169,9 @@ and hand calculation only. Bench names refer to
      - About 40 pH of strap inductance in series with the tank takes about
        54 MHz off f_max, and no check saw it.
      - puts tuning_high at risk
-     - The bank and fixed capacitor sit at the coil ports with straps of about
-       30 um, and the coil model adds the straps to its Greenhouse sum from the
+     - The bank and fixed capacitor sit at the coil ports. The straps were
+       planned at about 30 um and are drawn 53 um long at 23 um spacing
+       (44 pH), and the coil model adds them to its Greenhouse sum from the
        numbers that the layout script draws (``sentank/straps.py``).
      - ``tests/test_coil.py`` (strap loop against two parallel bars and a long
        two-wire line); tuning on the extracted core.

@@ -24,7 +24,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Tank start-up.** An initial condition across the coil forced an infinite branch current. The benches start from a 1 fF imbalance in the readout load instead, which seeds the tank at about its own kT/C noise.
 
-**Integration method.** Gear integration at 10 ps damped the tank (0.7% low in amplitude, 0.5% in frequency against a 2 ps run) and rejected a quarter of its steps. Trapezoidal integration at 5 ps reads the frequency within 0.05% and at 10 ps the amplitude within 0.2%, in half the time.
+**Integration method.** Gear integration at 10 ps damped the tank (0.7% low in amplitude, 0.5% in frequency against a 2 ps run) and rejected a quarter of its steps. Trapezoidal integration at 10 ps reads the amplitude within 0.2%, in half the time. It slows the tank by about (pi f h)^2 / 3 at a step h, which the model bench measured as 0.49% at 10 ps and 3.87 GHz (see "Trapezoidal slip" below), so the frequency reads about 0.12% low at 5 ps; an earlier figure of 0.05% at 5 ps was wrong.
 
 **Run time.** The first DAC repeated 25 unit subcircuits and the whole calibration took 9.5 CPU minutes. Each segment is now one device with as many fingers as units, which draws the same mismatch as the separate units summed, and the run takes 5 minutes.
 
