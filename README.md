@@ -1,6 +1,6 @@
 # Sentank
 
-Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wearable magnetic-bead immunoassay. Beads bound above the on-chip spiral coil raise its inductance by 0.1 to 1%, and the oscillation frequency drops by half that fraction. At start-up a four-bit successive search sets the lowest tail current that holds the amplitude above a threshold, so the core runs current-limited at every corner. Every circuit is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C). The datasheet for users of the IP is doc/datasheet.md.
+Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wearable magnetic-bead immunoassay. Beads bound above the on-chip spiral coil raise its inductance by 0.1 to 1%, and the oscillation frequency drops by half that fraction. At start-up a four-bit successive search sets the lowest tail current that holds the amplitude above a threshold, so the core runs current-limited at every corner. Every circuit is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C). The datasheet (doc/datasheet.md) is written for users of the IP.
 
 ```
  VDD ──┬──────────── coil centre tap (coil model, outside the core)
@@ -20,88 +20,123 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sentank.toml`, inside `.ci/run` on a clean clone of commit cd8d3f9, over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, and the calibration and tank runs of phase_noise. The coil, the switch drivers, the bias mirror, the detector and the comparator are schematic (transistors, with estimated route loads between the drivers and the core), and signoff prints "on the schematic" for that reason. The model rows compare the Verilog-A model with the extracted core, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. Both configurations ended SIGNOFF PASS. The worst value is given with its corner. The datasheet, doc/datasheet.md, gives the same figures as minimum, typical and maximum.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit ef86ca7 with an empty HOME, which ran `signoff run signoff/sentank.toml` and `signoff run signoff/sentank_core.toml` over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). Both configurations ended SIGNOFF PASS, the first with 30 of 30 spec items and 5 of 5 faults, the second with DRC, LVS, extraction, 4 of 4 spec items and the layout fault. The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, model, and the calibration, current-step and tank runs of phase_noise. The `.noise` runs of phase_noise and the dac bench use the pair and DAC schematics. The coil, the bias mirror, the detector and the comparator are transistor schematics, and signoff prints "on the schematic" because of them. The switch drivers are kit cells at transistor level in startup, tuning, core and model, and gates with transistor output stages in calibrate, pushing and the phase-noise calibration (see Benches). The model rows compare the Verilog-A model with the extracted core, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. The worst value is given with its corner. The datasheet gives the same figures as minimum, typical and maximum.
 
 | row | limit | worst | corner | range over corners | bench | source |
 |---|---|---|---|---|---|---|
-| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.596 V | tt | 0.596 to 0.631 V | calibrate | extracted core |
-| cal_amplitude | 0.5 to 0.75 V | 0.570 V | ss_cold | 0.570 to 0.631 V | calibrate | extracted core |
-| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.567 V | tt, sample 4 | 0.567 to 0.657 V | calibrate | extracted core |
-| cal_freeze | at most 500 ns | 405 ns | ss_cold | 365 to 405 ns | calibrate | extracted core |
-| startup | at most 150 ns | 8.5 ns | ss_cold | 4.1 to 8.5 ns | startup | extracted core |
-| tuning_low | at most 3.3 GHz | 3.237 GHz | ff_hot | 2.997 to 3.237 GHz | tuning | extracted core |
-| tuning_high | at least 3.7 GHz | 3.768 GHz | ss_cold | 3.768 to 3.969 GHz | tuning | extracted core |
-| pushing | at most 60 MHz/V | 43.1 MHz/V | ss_cold | 26.9 to 43.1 MHz/V | pushing | extracted core |
-| supply_current | at most 6 mA | 3.45 mA | tt | 2.61 to 3.45 mA | calibrate | extracted core |
-| phase_noise (an estimate) | at most -110 dBc/Hz | -113.96 dBc/Hz | ff_hot | -115.19 to -113.96 dBc/Hz | phase_noise | extracted core, schematic pair and DAC for `.noise` |
-| phase_noise_stretch (an estimate) | at most -114 dBc/Hz | -113.96 dBc/Hz | ff_hot | missed by 0.04 dB, gates nothing | phase_noise | as above |
-| model_frequency | at most 1% | 0.545% | ff_hot | 0.269 to 0.545% | model | model against the extracted core |
-| logic_bench | 0 failed checks | 0 | tt (no corner) | | logic | logic in Icarus around the model |
-| logic_reset | 0 unknown outputs | 0 | tt (no corner) | | logic | Icarus reset test |
-| flow_setup | at least 0 ns | 9.08 ns | slow Liberty | | flow | routed logic, stock flow |
-| flow_hold | at least 0 ns | 0.12 ns | fast Liberty | | flow | routed logic, stock flow |
-| flow_route | 0 violations | 0 | | | flow | detailed route |
+| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.607 V | tt | 0.607 to 0.623 V | calibrate | extracted core |
+| cal_amplitude | 0.5 to 0.75 V | 0.577 V | ss_cold | 0.577 to 0.645 V | calibrate | extracted core |
+| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.570 V | ss_cold, sample 2 | 0.570 to 0.668 V | calibrate | extracted core |
+| cal_freeze | at most 500 ns | 365 ns | ss_cold | 355 to 365 ns | calibrate | extracted core |
+| startup | at most 150 ns | 9.8 ns | ss_cold | 5.1 to 9.8 ns | startup | extracted core |
+| tuning_low | at most 3.3 GHz | 3.244 GHz | ff_hot | 2.996 to 3.244 GHz | tuning | extracted core |
+| tuning_high | at least 3.7 GHz | 3.775 GHz | ss_cold | 3.775 to 3.983 GHz | tuning | extracted core |
+| pushing | at most 60 MHz/V | 46.6 MHz/V | ss_cold | 24.2 to 46.6 MHz/V | pushing | extracted core |
+| supply_current | at most 6 mA | 4.03 mA | tt | 3.08 to 4.03 mA | calibrate | extracted core |
+| phase_noise (an estimate, every source counted) | at most -110 dBc/Hz | -115.02 dBc/Hz | ff_hot | -118.10 to -115.02 dBc/Hz | phase_noise | extracted core; pair and DAC schematics in `.noise` |
+| phase_noise_stretch (the same estimate) | at most -114 dBc/Hz | -115.02 dBc/Hz | ff_hot | met by 1.0 dB, gates nothing | phase_noise | extracted core; pair and DAC schematics in `.noise` |
+| model_frequency | at most 1% | 0.512% | ff_hot | 0.139 to 0.512% | model | model against the extracted core |
+| logic_bench | 0 failed checks | 0 | tt (no corner) | | logic | logic in Icarus |
+| logic_reset | 0 unknown outputs | 0 | tt (no corner) | | logic | logic in Icarus |
+| flow_setup | at least 0 ns | 9.08 ns | slow Liberty | | flow | routed logic |
+| flow_hold | at least 0 ns | 0.12 ns | fast Liberty | | flow | routed logic |
+| flow_route | 0 violations | 0 | | | flow | routed logic |
 
-The phase-noise figure is a Leeson estimate, because ngspice has no periodic noise analysis. The bench calibrates at capacitor code 0, takes the tank's loaded Q from an AC run at the frozen code (scaled to the Rp seen in oscillation), the signal power from the calibrated amplitude, and the noise factor from `.noise` of the pair and the tail at their bias. The tail's noise near 2 f0 counts with 16/(9 pi^2) of its density, because it reaches both sidebands of the carrier through the fundamental and the third harmonic of the pair's switching, and only the share that reaches the pair's sources past the DAC's own output capacitance is counted (0.70 at ff_hot). The bench prints the noise factor's three parts: at ff_hot they were 1 (tank), 2.53 (pair) and 0.70 (tail). Tail noise at the 1 MHz offset, which only modulates the amplitude of a symmetric pair, is left out. The stretch row misses by 0.04 dB on the extracted core. A tail capacitor that would win it back was tried and rejected (doc/design_notes.md).
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. It counts four sources at the 1 MHz offset, each in dBc/Hz:
 
-The block benches hold rows of the project's own, from the same run. The bank, dac, detector and comparator benches run their blocks' schematics. The core rows also stand in signoff/sentank_core.toml, on the extracted core.
+- the tank's own loss, 4kT times the real part of the tank's admittance at f0 from an AC run with the tail off;
+- the pair's channel noise averaged over the cycle, 4kT gamma 2 I / (pi A), with gamma from `.noise` of a pair device at its bias;
+- the tail's noise near 2 f0, of which 16/(9 pi^2) reaches the phase through the fundamental and third harmonic of the pair's switching, counting only the share that reaches the pair's sources;
+- the tail's and bias chain's noise at the offset, which reaches the frequency through its dependence on the tail current, K^2 S_I / (2 df^2).
+
+The three white parts are S / (4 C^2 A^2 (2 pi df)^2) for a differential noise current S, with C taken from the coil model's 1.494 nH and f0 (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", the sections on white and cyclostationary sources; Rael and Abidi, "Physical processes of phase noise in differential LC oscillators", the sections on the differential pair and the tail current source). The bench measures K from two runs of the core at the frozen codes with IREF stepped 2.5% either way, and S_I from `.noise` of the chain from IREF through the bias mirror and the DAC to the tail. The bench runs at capacitor code 0, the worst point. Run once at capacitor code 15 at each corner (`signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at commit 1f858cb), it gave -120.20 dBc/Hz at tt, -120.24 at ss_cold and -117.89 at ff_hot, each better than code 0.
+
+| corner | frozen tail code | f0 (GHz) | amplitude (V) | tail (mA) | tank | pair | tail near 2 f0 | tail at the offset | total (dBc/Hz) | K (MHz/mA) | tail noise at 1 MHz (pA/sqrt(Hz)) | gamma | C (pF) | tank Rp (Ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 3.9008 | 0.617 | 2.28 | -122.16 | -123.22 | -123.43 | -139.56 | -118.10 | +1.73 | 86.2 | 0.912 | 1.114 | 364.8 |
+| ss_cold | 3 | 3.7837 | 0.606 | 2.23 | -123.20 | -124.43 | -124.15 | -123.87 | -117.87 | +10.52 | 86.1 | 0.895 | 1.184 | 358.7 |
+| ff_hot | 2 | 4.0233 | 0.641 | 2.47 | -121.21 | -122.11 | -122.59 | -119.13 | -115.02 | -16.95 | 92.3 | 0.901 | 1.047 | 367.3 |
+
+The parts are in dBc/Hz at 1 MHz and capacitor code 0, and the tail noise is that of the chain from IREF at the frozen tail code. The IREF noise that the IP tolerates is the density at 1 MHz at which IREF's part of the tail noise equals the rest, from the dac bench at tail code 0: 116 pA/sqrt(Hz) at tt, 168 at ss_cold and 73 at ff_hot. The 1 MOhm across IREF in every bench adds 0.13 pA/sqrt(Hz) of its own.
+
+K changes sign between corners (positive at ss_cold, negative at ff_hot, near zero at tt), so no corner is taken as the worst in advance. At ss_cold and ff_hot the offset part would be the largest without the bias mirror's filter and the shared unit diodes (design notes, "Phase noise counted whole"): on the unchanged circuit it read -111.30 and -112.50 dBc/Hz, and the whole figure -110.59 and -111.14 dBc/Hz.
+
+The supply current in each state, from the calibrate bench of the same run:
+
+| corner | EN low | during the search, CAP = 15 and 0 | after the search, CAP = 15 and 0 |
+|---|---|---|---|
+| tt | 0.80 mA | 4.04 and 3.77 mA | 4.03 and 3.08 mA |
+| ss_cold | 0.78 mA | 4.02 and 3.51 mA | 4.03 and 3.01 mA |
+| ff_hot | 0.81 mA | 4.26 and 4.02 mA | 4.11 and 3.28 mA |
+
+With EN low the tail is off, and the current is mostly the four unit diodes that the bias mirror feeds (about 0.75 mA), with the detector's bleeds and the ladder. A power-down state is later work (finding P11).
+
+The block benches and the calibration hold rows of the project's own, from the same run. The bank, dac, detector and comparator benches run their blocks' schematics. The core_rp_top row also stands in signoff/sentank_core.toml, on the extracted core.
 
 | row | limit | worst | corner | bench | source |
 |---|---|---|---|---|---|
+| cal_high_flag and cal_low_flag, HIGH and LOW after each calibration | 0 | 0 at every corner | | calibrate | extracted core |
+| cal_high_flag_mismatch and cal_low_flag_mismatch | 0 | 0 in every sample | | calibrate | extracted core |
 | bank_q, lowest bank Q at 3.1 GHz | at least 40 | 77.6 | ss_cold | bank | schematic bank |
-| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.14% | ff_hot | dac | schematic DAC |
+| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.145% | ff_hot | dac | schematic DAC and bias |
+| dac_tail_noise, tail noise at 1 MHz from IREF through the bias and the DAC at tail code 0 | at most 120 pA/sqrt(Hz) | 78.1 pA/sqrt(Hz) | ff_hot | dac | schematic DAC and bias |
 | detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.6 ns | ss_cold | detector | schematic |
-| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.608 V | ff_hot | comparator | schematic |
+| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.6075 V | ff_hot | comparator | schematic |
 | comparator_decision, clock edge to regenerated output | at most 10 ns | 0.54 ns | ss_cold | comparator | schematic |
-| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 401 Ohm | ss_cold | core | extracted core |
-| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 195 Ohm | 277 Ohm | ss_cold | core | extracted core |
+| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 412 Ohm | ss_cold | core | extracted core |
+| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 226 Ohm | 277 Ohm | ss_cold | core | extracted core |
 | lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 14.45 um) | | rules | layout |
 | wide_metal_spacing (signoff/sentank_core.toml) | 0 | 0 | | rules | layout |
-| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 2.40% (model -499.6 ppm, transistors -511.9 ppm at 0.1%) | tt | model | model against the extracted core |
-| amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 17.2% | ss_cold | model | model against the extracted core |
+| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 1.68% (model -499.6 ppm, transistors -508.1 ppm at 0.1%) | tt | model | model against the extracted core |
+| amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 20.2% | ss_cold | model | model against the extracted core |
 
-The same run passed DRC, LVS and extraction of the core (SIGNOFF PASS for signoff/sentank_core.toml), and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core, one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.7 to 6.4%), and the frozen code left at r fails logic_bench (29 failed checks).
+The dac bench also gives the bias's power-up time, IUNIT within 1% of its final value after the supply and IREF rise together over 1 us: 121 us at tt, 183 us at ss_cold and 72 us at ff_hot. Hold EN low for at least 200 us after power-up.
 
-The block benches and startup and tuning were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings`). Every row was met there. doc/crossings.md gives the figures and says which ran on the schematic and which on the extracted core.
+The same run passed DRC, LVS and extraction of the core, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.284 to 3.506 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.78 to 6.47%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted fails dac_tail_noise (203 to 239 pA/sqrt(Hz)).
+
+The block benches, startup, tuning and core were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings` on commit 7e8b5ee, extracted core). Every row was met there. The crossed-corner record (doc/crossings.md) gives the figures.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, except phase_noise, a command that runs its own decks, and rules, a command that measures the core's GDS. The CPU times are from single `signoff sim ... --samples 0` runs on one 8-core machine, one ngspice thread each, with other runs sharing the machine, so they are only good to about 20%.
+Each bench is a plain ngspice deck in benches/, except phase_noise, model, logic and flow, commands that run their own decks or tools, and rules, a command that measures the core's GDS. The CPU column gives user and system time of one `signoff sim signoff/sentank.toml BENCH --corner CORNER --samples 0` on the sources of commit ef86ca7, on one 8-core machine with up to eight single-thread runs sharing it, so each is good to about 20%.
 
 | bench | what it runs | figures | CPU |
 |---|---|---|---|
-| startup | coil, core, bias, detector and comparator at tail code 1000, EN edge at capacitor codes 0 and 15 | t90_ns | 208 s (ss_cold) |
-| tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 118 s (ss_cold) |
-| calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0 | freeze_ns, amp_v, idd_ma (each twice) | 710 s (ss_cold) |
-| pushing | calibration at capacitor code 0, then the supply 50 mV below and above its corner value | mhz_per_v | 476 s (ss_cold) |
-| phase_noise | calibration at capacitor code 0, AC of the tank, `.noise` of the pair and tail, and the tail's share into the pair | pn_1mhz_dbc (an estimate) | 525 s (ff_hot) |
-| bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | about 1 s |
-| dac | the DAC into the pair, code 1000 to 1100 | settle_err_pct | a few seconds |
-| detector | the detector driven by a stepped 3.5 GHz tank signal | settle_up_ns, settle_down_ns, trip_amp_v | a few seconds |
-| comparator | detector, replica and StrongARM on a slow amplitude ramp | trip_amp_v, decide_ns | under a minute |
-| core | coil, core, detector and readout in oscillation at tail code 1000 | rp_cap0_ohm, rp_cap15_ohm | 65 s (tt) |
+| startup | coil, core, bias, detector and comparator at tail code 1000, EN edge at capacitor codes 0 and 15 | t90_ns | 160 s (ss_cold) |
+| tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 85 s (ss_cold) |
+| calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0, at a 20 ps step | freeze_ns, amp_v, idd_ma, low_flag, high_flag, idd_search_ma (each twice), idd_off_ma | 200 s (tt) |
+| pushing | calibration at capacitor code 0, then the supply 50 mV below and above its corner value | mhz_per_v | 262 s (ss_cold) |
+| phase_noise | calibration at capacitor code 0; two runs of the core with IREF stepped 2.5% either way for K; `.noise` of the pair and of the chain from IREF to the tail; the tail's share into the pair; AC of the tank | pn_1mhz_dbc and its four parts, k_mhz_per_ma, tail_noise_pa, gamma, tank_c_pf, tank_rp_ohm | 189 s (ff_hot) |
+| bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | 3 s (tt) |
+| dac | the DAC into the pair, code 1000 to 1100; `.noise` of the chain from IREF to the tail at tail code 0; the bias's power-up over 600 us | settle_err_pct, tail_noise_pa, iref_noise_pa, powerup_us | 15 s (tt) |
+| detector | the detector driven by a stepped 3.5 GHz tank signal | settle_up_ns, settle_down_ns, trip_amp_v | 11 s (tt) |
+| comparator | detector, replica and StrongARM on a slow amplitude ramp | trip_amp_v, decide_ns | 71 s (tt) |
+| core | coil, core, detector and readout in oscillation at tail code 1000 | rp_cap0_ohm, rp_cap15_ohm | 42 s (tt) |
 | rules | LU.b and wide-metal spacing on build/layout/sentank_core.gds | lu_b_violations, metal_spacing_violations | under 1 s |
-| model | block runs for the model's parameters (bank alone, DAC alone, the core in oscillation at capacitor code 0 and, tail off, at every bit off and on), then the model and the core at capacitor codes 1, 2, 4, 8 and 15 and, at tt, bead steps of 0.1 and 1% | freq_error_pct, amp_error_pct, bead_error_pct | 151 to 162 s (tt), 115 to 120 s (ss_cold, ff_hot) |
+| model | block runs for the model's parameters (bank alone, DAC alone, the core in oscillation at capacitor code 0 and, tail off, at every bit off and on), then the model and the core at capacitor codes 1, 2, 4, 8 and 15 and, at tt, bead steps of 0.1 and 1% | freq_error_pct, amp_error_pct, bead_error_pct | 125 s (tt) |
 | logic | the logic in d_cosim around the model with the trip between every pair of neighbouring tail codes, at every code and at none, two calibrations each; the Icarus reset test | failures, unknown_outputs | 7 s |
-| flow | flow/run.sh: the stock OpenROAD flow on the logic, then each corner's timing alone | setup_slack_ns, hold_slack_ns, route_violations | 98 s (80 s of wall time on 2 cores) |
+| flow | flow/run.sh: the stock OpenROAD flow on the logic, then each corner's timing alone | setup_slack_ns, hold_slack_ns, route_violations | 68 s (`sh flow/run.sh` at commit 2030003) |
 
-The model, logic and flow benches are commands. The model bench runs two ngspice at a time and measures each frequency over about 100 periods at a fixed 10 ps step, corrected for the trapezoidal rule's slip, so the 0.1% bead shift is known to 0.25 ppm. The logic bench compiles the RTL from source into its own folder, so a stale build cannot stand in for it. The flow bench fails on a missing report or an unparsed line.
+The model, logic and flow benches are commands. The model bench runs two ngspice at a time and measures each frequency over about 100 periods at a fixed 10 ps step, corrected for the trapezoidal rule's slip, so the 0.1% bead shift is known to 0.25 ppm. The phase-noise bench measures the frequency of its two current steps the same way, over 30 ns each. Run it at another capacitor code with `--at cap_code=N`. The logic bench compiles the RTL from source into its own folder, so a stale build cannot stand in for it. The flow bench fails on a missing report or an unparsed line.
+
+The calibrate and pushing benches, and the calibration of the phase_noise bench, run the kit cells outside the analog blocks as XSPICE gates: the switch drivers (circuits/sentank_drivers_gates.spice in place of circuits/sentank_drivers.spice, instantiated by circuits/sentank_top_gates.spice) and the calibration logic's input and output buffers (circuits/sentank_logic.spice). Each gate carries its kit cell's first-stage delay and edge, measured in ngspice from the kit cell at each corner, and drives a transistor inverter sized as the cell's own output stage, so every switch gate, bias line and logic output is driven by real devices. The inv_1 cells on the bank's bias lines stay transistors, because each is its own output stage. The inputs keep the kit pins' load as capacitors. The deck's supply selects the delay set (1.08 V for ss_cold, 1.2 V for tt, 1.32 V for ff_hot). The coil, core, bias mirror, detector and comparator, its latch and clock buffer included, are transistors in every bench, and the startup, tuning, core, model, dac and bank benches keep the drivers at transistor level. The calibrate bench runs at a 20 ps step and holds ngspice's truncation tolerance at its default of 7, which ngspice otherwise lowers to 1 for a circuit with XSPICE devices. Each of these changes was checked on the circuit before the bias change, scratch copies of the calibrate and pushing decks of commit 2c21a9b against those of commit 2030003 at tt, ss_cold and ff_hot: every figure moved by less than a tenth of its margin, the largest being the amplitude at ss_cold and capacitor code 0 (4.3 mV against 7.0 mV), all of it from the 20 ps step.
 
 Every bench that runs the core loads it with the detector and with the readout at its largest allowed load (benches/fixture.spice). Clocks and enables come through 50 Ohm with 200 ps edges, static codes through 1 kOhm, IREF from a current source with 1 MOhm across it, and VREF through 2 kOhm. Ngspice's devices are silent in a transient, so a 1 fF imbalance in the readout load seeds start-up at about the tank's own kT/C noise.
 
 ## Run time
 
-The extracted core costs CPU time in every bench that instantiates it. The table compares the extracted core with the schematic one, each pair measured on the same machine.
+CI must finish within 120 minutes on a machine that may have only 2 cores, and machines differ by about two in speed, so the whole run is held as a ratio of CPU time to an earlier run measured on the same machine.
 
-| run | schematic core | extracted core | ratio |
+| run | CPU (user and system) | wall | ratio of CPU |
 |---|---|---|---|
-| calibrate at ss_cold, CPU (user and system) | 614 s | 710 s | 1.16 |
-| core bench at tt, CPU, Magic's netlist with every finger a device | | 261 s | |
-| core bench at tt, CPU, fingers merged (what the benches use) | | 65 s | |
-| whole sign-off on 8 cores, CPU | 213 min | 306 min | 1.44 |
-| whole sign-off on 8 cores, wall | 29.5 min | 44.6 min | 1.51 |
+| `.ci/run` of commit 8c997f8, the release with every row met | 15,207 s (253.5 min) | 57.8 min | 1 |
+| `.ci/run` of commit ef86ca7 | 7,808 s (130.1 min) | 21.3 min | 0.51 |
 
-The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 18,387 CPU seconds and 2,674 seconds of wall time, with one typical calibration running beside it for its first 13 minutes. The schematic figures are one whole `signoff run signoff/sentank.toml` of the first cut (commit d088133, schematic core with estimated wire loads) on the same machine right after, 12,762 CPU seconds and 1,768 seconds of wall time, which leaves out the build, the Python tests and the core's own configuration that the CI run includes, so the ratios are slightly high. Machines differ by about two in speed, so compare these figures as ratios. The whole `.ci/run` of commit cd8d3f9, which adds the model, logic and flow benches and two planted faults, took 18,059 CPU seconds and 2,535 seconds of wall time on this machine with nothing beside it. The run of commit 040ffc8, which shares the command benches' runner and changes no circuit or bench figure, took 20,267 CPU seconds and 2,848 seconds on the same machine, also alone, and printed the same figures; the 12% between the two is the spread of one machine from run to run. In single runs here the model bench took 151 to 162 CPU seconds at tt and 115 to 120 at the other corners, the logic bench 7 and the flow bench 98, together under a twentieth of the calibrations. CI is past its 30-minute aim. The 21 calibrations (three corners and six mismatch samples at each, about 12 CPU minutes each) take most of it.
+Both ran on one 8-core machine, each on a clean clone with an empty HOME and CI=true. The run of 8c997f8 had up to eight single-thread simulations of other work beside it for most of its time, which stretched its wall time and may have raised its CPU time by a few percent; the run of ef86ca7 ran alone. On 2 cores the new run would take about 65 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
+
+Most of the saving is in the 21 calibrations (three corners and six mismatch samples at each) and the calibrations inside pushing and phase_noise. One calibrate run at tt took 512 CPU seconds with the transistor cells at 10 ps (profiled with `rusage all`: 71% device evaluation, 20% factorisation, 169,000 time points of which 17% were rejected, because ngspice lowers the truncation tolerance for a circuit with XSPICE devices). The gate-level drivers and buffers took it to 374 s, holding the truncation tolerance at its default and moving the run 24.9 ns earlier to 272 s, and the 20 ps step to 181 s, about 0.37 of the base at every corner. Pushing keeps the 10 ps step and the lowered tolerance, because the default tolerance moved its ss_cold figure by 4 MHz/V, more than a tenth of its margin; it came to 0.71 to 0.89 of its base. These single runs were scratch copies of the signoff decks, base and new side by side under the same load.
+
+`make check` prints its CPU and wall time at the end.
 
 ## Ports
 
@@ -109,9 +144,9 @@ The whole `.ci/run` of commit 6bf232e on a clean clone with an empty HOME took 1
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | OUTP, OUTN | analog | tank nodes at the VDD common mode. The readout input may load each side with at most 15 fF and at least 10 kOhm to an AC ground; every core bench applies that load |
-| IREF | analog in | 20 uA sunk by the chip's bias block, always on |
+| IREF | analog in | 20 uA sunk by the chip's bias block, always on. Its noise at 1 MHz must stay below 73 pA/sqrt(Hz) (ff_hot) to add no more tail noise than the IP's own |
 | VREF | analog in | 0.75 V from the chip's bias block, about 2 kOhm source impedance |
-| EN | digital in | enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running, so hold it low while the supply comes up |
+| EN | digital in | enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running. Hold it low for at least 200 us after the supply and IREF come up, while the bias mirror's filtered gate line settles |
 | CLK | digital in | 20 MHz calibration clock |
 | CAP[3:0] | digital in | capacitor code; 0 gives the highest frequency |
 | CODE[3:0] | digital out | tail code, frozen after the search |
@@ -126,17 +161,19 @@ A new calibration needs EN low for at least two CLK cycles, for example after th
 | file | block |
 |---|---|
 | circuits/sentank_pair.spice | NMOS cross-coupled pair, 128 um by 0.13 um a side |
-| circuits/sentank_dac.spice | tail DAC, base segment of 10 units and bits of 1, 2, 4 and 8 units of 200 uA |
+| circuits/sentank_dac.spice | tail DAC, base segment of 10 units and bits of 1, 2, 4 and 8 units of IUNIT (188 uA at tt) |
 | circuits/sentank_bank.spice | four binary bits of unit cap_cmim pairs (45 fF step) and the fixed tank capacitor as two 15.2 um halves with swapped plates |
 | circuits/sentank_drivers.spice | kit cells that drive the DAC's segment switches (gated by EN) and the bank's switches and bias lines |
-| circuits/sentank_bias.spice | PMOS mirror from IREF for the DAC's unit diode and the detector's bleeds |
+| circuits/sentank_drivers_gates.spice | the same drivers as XSPICE gates with transistor output stages, for the whole-circuit runs |
+| circuits/sentank_bias.spice | PMOS mirror from IREF, its gate line filtered by 2.2 MOhm and 5.1 pF, feeding the DAC's unit diode and three more beside it (1:9 a diode) and the detector's bleeds |
 | circuits/sentank_detector.spice | source-follower peak detector, replica follower and threshold ladder |
 | circuits/sentank_comparator.spice | PMOS-input StrongARM with a NOR latch |
 | circuits/sentank_core.spice | the drawn cell: pair, DAC and bank, devices only |
 | circuits/sentank_osc.spice | the drawn core with its drivers and 10 fF of estimated route load on each wire between them |
 | circuits/sentank_analog.spice, circuits/sentank_top.spice | the analog section with the coil, and the top level with the logic |
+| circuits/sentank_top_gates.spice | the top level written flat around the gate-level drivers, for calibrate, pushing and the phase-noise calibration |
 | circuits/sentank_coil.spice | the coil, generated by `python3 -m sentank.coil --emit` from sentank/coil.py; do not edit it |
-| circuits/sentank_logic.spice | the logic in ngspice: d_cosim running Icarus, with kit buffers on every output |
+| circuits/sentank_logic.spice | the logic in ngspice: d_cosim running Icarus, its input and output buffers as gates with transistor output stages |
 | rtl/sentank_cal.sv | the calibration state machine |
 | model/sentank_osc.va | Verilog-A model of frequency and amplitude against tail code, capacitor code and bead step, compiled by OpenVAF (`make model`) |
 | flow/ | the logic's stock OpenROAD flow: config.mk, constraint.sdc, and flow/run.sh, which runs it and times the routed logic at each corner alone (sta.tcl); the other .tcl files are the flow's hooks for tracks, routing layers and the step after the clock tree |
@@ -145,15 +182,15 @@ The circuits are hand-written SPICE. Device sizes come from the gm/ID tables tha
 
 ## Layout
 
-The core (sentank_core: pair, tail DAC and bank) is drawn by layout/sentank_core.py from the kit's PCells and written with gdstk (`make layout`). It is 128.06 um by 114.56 um (14671 um2), symmetric about the axis between OUTP and OUTN. The bank and the fixed capacitor sit at the coil ports on the top edge, the pair is interdigitated with end dummies and crossed on two mirrored layers, and the 25 DAC units and the unit diode form one common-centroid array in a ring of dummies. layout/README.md describes the floorplan. The switch drivers, the coil, the bias mirror, the detector and the comparator stay schematic.
+The core (sentank_core: pair, tail DAC and bank) is drawn by layout/sentank_core.py from the kit's PCells and written with gdstk (`make layout`). It is 128.06 um by 114.56 um (14671 um2), symmetric about the axis between OUTP and OUTN. The bank and the fixed capacitor sit at the coil ports on the top edge, the pair is interdigitated with end dummies and crossed on two mirrored layers, and the 25 DAC units and the unit diode form one common-centroid array in a ring of dummies. The layout notes (layout/README.md) describe the floorplan. The switch drivers, the coil, the bias mirror, the detector and the comparator stay schematic.
 
 ![sentank_core layout](doc/sentank_core_layout.png)
 
 The picture is drawn by doc/plot_layout.py (`make layout-plot`).
 
-signoff/sentank_core.toml holds the core's DRC, LVS and capacitance extraction, its Rp row, and the project's own LU.b and wide-metal spacing script (sentank/rules.py, bench rules). Magic writes every finger as a device, so `make extract` merges the fingers of each device back into one (sentank/extraction.py, 377 fingers into 28 devices, 76 shorted dummies dropped) and keeps every parasitic capacitor. Both sign-off configurations name that netlist as the core's extraction, and every bench that instantiates the core simulates it. doc/design_notes.md records why, and what the two forms give.
+signoff/sentank_core.toml holds the core's DRC, LVS and capacitance extraction, its Rp row, and the project's own LU.b and wide-metal spacing script (sentank/rules.py, bench rules). Magic writes every finger as a device, so `make extract` merges the fingers of each device back into one (sentank/extraction.py, 377 fingers into 28 devices, 76 shorted dummies dropped) and keeps every parasitic capacitor. Both sign-off configurations name that netlist as the core's extraction, and every bench that instantiates the core simulates it. The design notes record why, and what the two forms give.
 
-Only capacitance is extracted. The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout/README.md). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
+Only capacitance is extracted. The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout notes, "Tank straps"). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
 
 ## Logic
 
@@ -171,7 +208,7 @@ Run the main job, one whole-circuit calibration at the typical corner with no mi
 make calibrate
 ```
 
-It builds the logic, the gm/ID tables, the coil netlist and the extracted core, and prints the freeze time, amplitude and supply current for capacitor codes 15 and 0. It took 737 CPU seconds (12.8 minutes of wall time) on an 8-core machine on which the whole CI run was going on beside it.
+It builds the logic, the gm/ID tables, the coil netlist and the extracted core, and prints the frozen codes, freeze time, amplitude, HIGH and LOW, and supply current for capacitor codes 15 and 0, and the supply current with EN low. Its calibrate run took 200 CPU seconds at tt (see Benches).
 
 The records that are too long for CI come from the model:
 
@@ -180,7 +217,7 @@ make records
 make plots
 ```
 
-`make records` runs the model bench and the comparator bench at each corner and then, with those parameters and that trip point, a calibration of the logic around the model at every capacitor code, and a bead sweep. It writes doc/records.md, failures included, and doc/records.csv. `make plots` draws the datasheet's curves from them (doc/plot_datasheet.py) and the layout picture.
+`make records` runs the model bench and the comparator bench at each corner and then, with those parameters and that trip point, a calibration of the logic around the model at every capacitor code, and a bead sweep. It writes the model records (doc/records.md), failures included, and doc/records.csv. The committed records come from `make records` on commit 7e8b5ee. `make plots` draws the datasheet's curves from them (doc/plot_datasheet.py) and the layout picture.
 
 Pass the tests with:
 
@@ -188,8 +225,8 @@ Pass the tests with:
 make check
 ```
 
-It builds everything from source, runs the Python tests, and runs `signoff run` whole on each configuration in signoff/. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 42 to 47 minutes on 8 cores (see Run time).
+It builds everything from source, runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints its CPU and wall time. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 21 minutes on 8 cores and 130 CPU minutes (see Run time).
 
 ## What is open
 
-Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. Every row and part of the specification is now built. The list keeps one find of the project's own about the kit's DRC deck. The stretch row phase_noise_stretch is missed by 0.04 dB on the extracted core and gates nothing. The design review table is in doc/design_review.rst and the failures met on the way are in doc/design_notes.md.
+Every row of the specification that is not met yet, and every part not built yet, is listed in signoff/pending with its reason, and `signoff run` prints them. Every row and part of the specification is built and met, the stretch row included. The list keeps one find of the project's own about the kit's DRC deck. The design review table (doc/design_review.rst) names the findings still open: the layout's bank wiring, current density and control lines and the kit deck's wide-metal rule (P5 to P8), the model at the calibrated codes (P9), and the comparator's clock after DONE and a power-down state (P10, P11). The failures met on the way are in the design notes (doc/design_notes.md).
