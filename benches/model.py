@@ -65,46 +65,14 @@ end
     return {code: (values[f"{name}_real_{code}"], values[f"{name}_imag_{code}"]) for code in codes}
 
 
-def bit_sources(prefix, code, node):
-    """Static code sources through 1 kOhm, bit 0 first."""
-    lines = []
-    for bit in range(4):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"v{prefix}{bit} {node}{bit}_s 0 {level}\nr{prefix}{bit} {node}{bit}_s {node}{bit} 1k")
-    return "\n".join(lines)
-
-
 # Core in oscillation
 def core_run(env, cap, bead=0.0):
     name = f"core_cap{cap}" if bead == 0 else f"core_cap{cap}_bead{bead:g}"
     data = Path(env["SIGNOFF_DIR"]) / f"{name}.txt"
     data.unlink(missing_ok=True)
-    deck = bench.preamble(env, f"Sentank model: core at capacitor code {cap}, bead step {bead:g}",
-                    CORE_LEVELS) + f"""
-vsup vdd 0 {{vdd}}
-vct vdd ct 0
-xchip iref vref 0 sentank_chip_bias
-xread outp outn vdd 0 sentank_readout
-ven en_s 0 pwl(0 0 2n 0 2.2n {{vdd}})
-ren en_s en 50
-{bit_sources("code", TAIL_CODE, "c")}
-{bit_sources("cap", cap, "b")}
-xcoil outp outn ct sentank_coil bead={bead:g}
-xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-xbias iref iunit idet vdd 0 sentank_bias
-xdet outp outn vref idet vdet vth vdd 0 sentank_detector
-cvdet vdet 0 20f
-cvth vth 0 20f
-.options method=trap reltol=1e-3
-.control
-set num_threads=1
-save v(outp) v(outn) i(vct)
-tran {STEP:.6g} {STOP:.6g} {WINDOW[0]:.6g} {STEP:.6g}
-let vd = v(outp) - v(outn)
-wrdata {data.name} vd i(vct)
-.endc
-.end
-"""
+    title = f"Sentank model: core at capacitor code {cap}, bead step {bead:g}"
+    deck = bench.preamble(env, title, CORE_LEVELS) + bench.oscillator_deck(
+        data.name, TAIL_CODE, cap, STEP, STOP, WINDOW[0], bead=bead)
     run(env, name, deck)
     if not data.is_file():
         raise RuntimeError(f"{name} wrote no waveform")
@@ -113,32 +81,14 @@ wrdata {data.name} vd i(vct)
 
 def measure_core(name, text):
     """Frequency, amplitude and tail current over the window of one core run."""
-    times, (vd, itail) = model.read_waveforms(text, 2)
-    inside = [k for k, t in enumerate(times) if WINDOW[0] <= t <= WINDOW[1]]
-    if not inside or times[inside[0]] > WINDOW[0] + STEP or times[inside[-1]] < WINDOW[1] - STEP:
-        raise RuntimeError(f"{name}: the waveform does not cover {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns")
-    times = [times[k] for k in inside]
-    vd = [vd[k] for k in inside]
-    itail = [itail[k] for k in inside]
-
-    # fit the frequency over the window and over each half
-    step = model.uniform_step(times)
-    if abs(step / STEP - 1) > model.STEP_TOLERANCE:
-        raise RuntimeError(f"{name}: step {step:.4g} s, not {STEP:.4g} s")
-    apparent, error = model.frequency(times, vd)
-    middle = len(times) // 2
-    first, _ = model.frequency(times[:middle], vd[:middle])
-    second, _ = model.frequency(times[middle:], vd[middle:])
-    amp = model.amplitude(times, vd)
-    current = model.cycle_mean(times, itail, vd)
-    if amp < 0.05 or current <= 0:
-        raise RuntimeError(f"{name}: no oscillation (amplitude {amp:.4g} V, tail {current:.4g} A)")
-
-    result = {"f": model.trapezoidal_frequency(apparent, step), "apparent": apparent,
-              "error_ppm": error / apparent * 1e6, "halves_ppm": abs(second / first - 1) * 1e6,
-              "amp": amp, "itail": current}
-    say(f"{name}: {result['f'] / 1e9:.6f} GHz ({apparent / 1e9:.6f} GHz as integrated), "
-        f"amplitude {amp:.4f} V, tail {current * 1e3:.4f} mA, "
+    try:
+        measured = model.core_oscillation(text, STEP, WINDOW)
+    except ValueError as error:
+        raise RuntimeError(f"{name}: {error}") from None
+    result = dict(measured, error_ppm=measured["error"] / measured["apparent"] * 1e6,
+                  halves_ppm=abs(measured["drift_ppm"]))
+    say(f"{name}: {result['f'] / 1e9:.6f} GHz ({result['apparent'] / 1e9:.6f} GHz as integrated), "
+        f"amplitude {result['amp']:.4f} V, tail {result['itail'] * 1e3:.4f} mA, "
         f"standard error {result['error_ppm']:.2f} ppm, halves {result['halves_ppm']:.2f} ppm apart")
     return result
 
@@ -177,7 +127,7 @@ vtank vdd tank 0
 xpair tank tank tail 0 sentank_pair
 ven en_s 0 {{vdd}}
 ren en_s en 1k
-{bit_sources("code", TAIL_CODE, "c")}
+{bench.bit_sources("code", TAIL_CODE, "c")}
 xdrv en c0 c1 c2 c3 0 0 0 0 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
 + bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
 xdac tail iunit dacen dac0 dac1 dac2 dac3 0 sentank_dac
@@ -209,7 +159,7 @@ xchip iref vref 0 sentank_chip_bias
 xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 ren en 0 1k
-{bit_sources("code", TAIL_CODE, "c")}
+{bench.bit_sources("code", TAIL_CODE, "c")}
 vcap b_s 0 {{vdd*(cap>0)}}
 rcap0 b_s b0 1k
 rcap1 b_s b1 1k

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sentank import bench  # noqa: E402
+from sentank import model  # noqa: E402
 from sentank import phase_noise as pn  # noqa: E402
 
 OFFSET = 1e6
@@ -58,7 +59,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 rclk clk_s clk 50
 ven en_s 0 pwl(0 0 35.1n 0 35.3n {vdd})
 ren en_s en 50
-""" + bit_sources("cap", cap, "b") + """
+""" + bench.bit_sources("cap", cap, "b") + """
 xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high vdd 0 sentank_top_gates
 .options method=trap reltol=1e-3
 .control
@@ -101,19 +102,6 @@ end
     return bench.figures(run(env, "calibration", deck), ("cal_code", "cal_amp", "cal_f0"))
 
 
-def bit_sources(prefix, code, node):
-    """Static code sources through 1 kOhm, bit 0 first."""
-    lines = []
-    for bit in range(4):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"v{prefix}{bit} {node}{bit}_s 0 {level}\nr{prefix}{bit} {node}{bit}_s {node}{bit} 1k")
-    return "\n".join(lines)
-
-
-def code_sources(code):
-    return bit_sources("code", code, "c")
-
-
 def tail_at_code(code):
     """Supply, bias and the DAC enabled at the given code, driving node tail."""
     return f"""vsup vdd 0 {{vdd}}
@@ -121,7 +109,7 @@ xchip iref vref 0 sentank_chip_bias
 xbias iref iunit idet vdd 0 sentank_bias
 rdet idet 0 40k
 ven en 0 {{vdd}}
-{code_sources(code)}
+{bench.bit_sources("code", code, "c")}
 xdrv en c0 c1 c2 c3 0 0 0 0 dacen dac0 dac1 dac2 dac3 bank0 bank1 bank2 bank3
 + bankb0 bankb1 bankb2 bankb3 vdd 0 sentank_drivers
 xdac tail iunit dacen dac0 dac1 dac2 dac3 0 sentank_dac"""
@@ -204,9 +192,9 @@ def tank(env, code, cap, f0):
 vsup vdd 0 {{vdd}}
 xchip iref vref 0 sentank_chip_bias
 xread outp outn vdd 0 sentank_readout
-{code_sources(code)}
+{bench.bit_sources("code", code, "c")}
 ren en 0 1k
-{bit_sources("cap", cap, "b")}
+{bench.bit_sources("cap", cap, "b")}
 vclk clk 0 0
 xip outp outn iref vref en clk b0 b1 b2 b3 c0 c1 c2 c3 cmp vdd 0 sentank_analog
 iac outn outp dc 0 ac 1
@@ -238,37 +226,13 @@ def current_run(env, code, cap, sign):
     data = Path(env["SIGNOFF_DIR"]) / f"{name}.txt"
     data.unlink(missing_ok=True)
     extra = sign * IREF_STEP * IREF
-    deck = preamble(env, f"Sentank phase noise: analog section with IREF {extra * 1e6:+.3g} uA") + f"""
-vsup vdd 0 {{vdd}}
-vct vdd ct 0
-xchip iref vref 0 sentank_chip_bias
-istep iref 0 dc {extra:.6g}
-xread outp outn vdd 0 sentank_readout
-ven en_s 0 pwl(0 0 2n 0 2.2n {{vdd}})
-ren en_s en 50
-{code_sources(code)}
-{bit_sources("cap", cap, "b")}
-xcoil outp outn ct sentank_coil
-xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
-xbias iref iunit idet vdd 0 sentank_bias
-xdet outp outn vref idet vdet vth vdd 0 sentank_detector
-cvdet vdet 0 20f
-cvth vth 0 20f
-.options method=trap reltol=1e-3
-.control
-set num_threads=1
-save v(outp) v(outn) i(vct)
-tran {STEP:.6g} {STOP:.6g} {WINDOW[0]:.6g} {STEP:.6g}
-let vd = v(outp) - v(outn)
-wrdata {data.name} vd i(vct)
-.endc
-.end
-"""
+    deck = preamble(env, f"Sentank phase noise: analog section with IREF {extra * 1e6:+.3g} uA")
+    deck += bench.oscillator_deck(data.name, code, cap, STEP, STOP, WINDOW[0], iref_step=extra)
     run(env, name, deck)
     if not data.is_file():
         raise bench.BenchError(f"{name} wrote no waveform")
     try:
-        result = pn.oscillation(data.read_text(), STEP, WINDOW)
+        result = model.core_oscillation(data.read_text(), STEP, WINDOW)
     except ValueError as error:
         raise bench.BenchError(f"{name}: {error}") from None
     print(f"phase_noise: {name}: {result['f'] / 1e9:.6f} GHz (standard error "

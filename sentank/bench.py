@@ -78,3 +78,46 @@ def ngspice(folder, name, deck, timeout=3600):
     """Write a deck as NAME.sp, run ngspice on it and return its log."""
     (Path(folder) / f"{name}.sp").write_text(deck)
     return run(["ngspice", "-b", f"{name}.sp"], folder, name, timeout)
+
+
+def bit_sources(prefix, code, node):
+    """Static code sources through 1 kOhm, bit 0 first."""
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"v{prefix}{bit} {node}{bit}_s 0 {level}\nr{prefix}{bit} {node}{bit}_s {node}{bit} 1k")
+    return "\n".join(lines)
+
+
+def oscillator_deck(data, tail_code, cap_code, step, stop, start, bead=0.0, iref_step=0.0):
+    """The analog section in oscillation at static codes, after a preamble.
+
+    The tail current is read at the coil's centre tap, and the differential
+    voltage and that current are written to data from start to stop at one
+    fixed step. iref_step adds a current to IREF.
+    """
+    step_line = f"istep iref 0 dc {iref_step:.6g}\n" if iref_step else ""
+    return f"""vsup vdd 0 {{vdd}}
+vct vdd ct 0
+xchip iref vref 0 sentank_chip_bias
+{step_line}xread outp outn vdd 0 sentank_readout
+ven en_s 0 pwl(0 0 2n 0 2.2n {{vdd}})
+ren en_s en 50
+{bit_sources("code", tail_code, "c")}
+{bit_sources("cap", cap_code, "b")}
+xcoil outp outn ct sentank_coil bead={bead:g}
+xosc outp outn iunit en c0 c1 c2 c3 b0 b1 b2 b3 vdd 0 sentank_osc
+xbias iref iunit idet vdd 0 sentank_bias
+xdet outp outn vref idet vdet vth vdd 0 sentank_detector
+cvdet vdet 0 20f
+cvth vth 0 20f
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+save v(outp) v(outn) i(vct)
+tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}
+let vd = v(outp) - v(outn)
+wrdata {data} vd i(vct)
+.endc
+.end
+"""

@@ -152,6 +152,43 @@ def cycle_mean(times, values, reference):
     return area / (last - first)
 
 
+def core_oscillation(text, step, window):
+    """Frequency, amplitude and tail current of a run at a fixed step, from wrdata of vd and itail.
+
+    Returns f (Hz, with the trapezoidal rule's slowing taken out), the
+    frequency as integrated and its standard error, the second half's
+    frequency against the first's in ppm, the amplitude (V) and the cycle's
+    mean tail current (A) over the window.
+    """
+    if not step > 0 or not all(edge > 0 for edge in window):
+        raise ValueError(f"step and window must be positive, not {step!r} and {window!r}")
+    start, stop = window
+    times, (vd, itail) = read_waveforms(text, 2)
+    inside = [k for k, t in enumerate(times) if start <= t <= stop]
+    if not inside or times[inside[0]] > start + step or times[inside[-1]] < stop - step:
+        raise ValueError(f"the waveform does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
+    times = [times[k] for k in inside]
+    vd = [vd[k] for k in inside]
+    itail = [itail[k] for k in inside]
+
+    # insist on the one fixed step
+    taken = uniform_step(times)
+    if abs(taken / step - 1) > STEP_TOLERANCE:
+        raise ValueError(f"step {taken:.4g} s, not {step:.4g} s")
+
+    # fit the frequency over the window and over each half
+    apparent, error = frequency(times, vd)
+    middle = len(times) // 2
+    first, _ = frequency(times[:middle], vd[:middle])
+    second, _ = frequency(times[middle:], vd[middle:])
+    peak = amplitude(times, vd)
+    current = cycle_mean(times, itail, vd)
+    if peak < 0.05 or current <= 0:
+        raise ValueError(f"no oscillation (amplitude {peak:.4g} V, tail {current:.4g} A)")
+    return {"f": trapezoidal_frequency(apparent, taken), "apparent": apparent, "error": error,
+            "drift_ppm": (second / first - 1) * 1e6, "amp": peak, "itail": current}
+
+
 def tank_capacitance(f, inductance):
     """C0 = 1 / ((2 pi f)^2 L)."""
     if f <= 0 or inductance <= 0:

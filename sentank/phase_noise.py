@@ -3,7 +3,6 @@
 import math
 
 from sentank import coil
-from sentank import model
 
 BOLTZMANN = 1.380649e-23
 
@@ -164,41 +163,6 @@ def current_slope(f_low, f_high, i_low, i_high):
     if not i_high > i_low:
         raise ValueError(f"the higher run carries no more tail current ({i_high:.6g} A against {i_low:.6g} A)")
     return (f_high - f_low) / (i_high - i_low)
-
-
-def oscillation(text, step, window):
-    """Frequency, amplitude and tail current of a run at a fixed step, from wrdata of vd and itail.
-
-    Returns f (Hz, with the trapezoidal rule's slowing taken out), its
-    standard error, the second half's frequency against the first's in ppm,
-    the amplitude (V) and the cycle's mean tail current (A) over the window.
-    """
-    step = positive("step", step)
-    start, stop = (positive("window", edge) for edge in window)
-    times, (vd, itail) = model.read_waveforms(text, 2)
-    inside = [k for k, t in enumerate(times) if start <= t <= stop]
-    if not inside or times[inside[0]] > start + step or times[inside[-1]] < stop - step:
-        raise ValueError(f"the waveform does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
-    times = [times[k] for k in inside]
-    vd = [vd[k] for k in inside]
-    itail = [itail[k] for k in inside]
-
-    # insist on the one fixed step
-    taken = model.uniform_step(times)
-    if abs(taken / step - 1) > model.STEP_TOLERANCE:
-        raise ValueError(f"step {taken:.4g} s, not {step:.4g} s")
-
-    # fit the frequency over the window and over each half
-    apparent, error = model.frequency(times, vd)
-    middle = len(times) // 2
-    first, _ = model.frequency(times[:middle], vd[:middle])
-    second, _ = model.frequency(times[middle:], vd[middle:])
-    amplitude = model.amplitude(times, vd)
-    current = model.cycle_mean(times, itail, vd)
-    if amplitude < 0.05 or current <= 0:
-        raise ValueError(f"no oscillation (amplitude {amplitude:.4g} V, tail {current:.4g} A)")
-    return {"f": model.trapezoidal_frequency(apparent, taken), "error": error,
-            "drift_ppm": (second / first - 1) * 1e6, "amp": amplitude, "itail": current}
 
 
 def capacitor_code(text):

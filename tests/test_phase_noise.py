@@ -5,6 +5,7 @@ import math
 import pytest
 
 from sentank import coil
+from sentank import model
 from sentank import phase_noise as pn
 
 FF_HOT = 85.0
@@ -350,7 +351,7 @@ WINDOW = (30e-9, 60e-9)
 
 
 def test_oscillation_known_run():
-    run = pn.oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3), 10e-12, WINDOW)
+    run = model.core_oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3), 10e-12, WINDOW)
     print(f"run: {run['f'] / 1e9:.6f} GHz, {run['amp']:.5f} V, {run['itail'] * 1e3:.5f} mA, "
           f"halves {run['drift_ppm']:+.3f} ppm")
     assert run["f"] == pytest.approx(4.026e9, abs=0, rel=1e-7)
@@ -361,8 +362,8 @@ def test_oscillation_known_run():
 
 def test_oscillation_gives_k_of_a_known_pair_of_runs():
     # -11.2 MHz/mA over 0.1 mA is -1.12 MHz, 278 ppm at 4.026 GHz
-    low = pn.oscillation(trapezoidal_run(4.02656e9, 0.59, 2.25e-3), 10e-12, WINDOW)
-    high = pn.oscillation(trapezoidal_run(4.02544e9, 0.61, 2.35e-3), 10e-12, WINDOW)
+    low = model.core_oscillation(trapezoidal_run(4.02656e9, 0.59, 2.25e-3), 10e-12, WINDOW)
+    high = model.core_oscillation(trapezoidal_run(4.02544e9, 0.61, 2.35e-3), 10e-12, WINDOW)
     slope = pn.current_slope(low["f"], high["f"], low["itail"], high["itail"])
     print(f"K {slope / 1e9:.4f} MHz/mA")
     assert slope / 1e9 == pytest.approx(-11.2, abs=0.01)
@@ -373,19 +374,19 @@ def test_oscillation_gives_k_of_a_known_pair_of_runs():
 def test_oscillation_rejects_bad_runs():
     good = trapezoidal_run(4.026e9, 0.60, 2.3e-3)
     with pytest.raises(ValueError, match="not 5e-12"):
-        pn.oscillation(good, 5e-12, WINDOW)
+        model.core_oscillation(good, 5e-12, WINDOW)
     with pytest.raises(ValueError, match="cover"):
-        pn.oscillation(good, 10e-12, (30e-9, 70e-9))
+        model.core_oscillation(good, 10e-12, (30e-9, 70e-9))
     with pytest.raises(ValueError, match="cover"):
-        pn.oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3, start=40e-9), 10e-12, WINDOW)
+        model.core_oscillation(trapezoidal_run(4.026e9, 0.60, 2.3e-3, start=40e-9), 10e-12, WINDOW)
     with pytest.raises(ValueError, match="no oscillation"):
-        pn.oscillation(trapezoidal_run(4.026e9, 0.01, 2.3e-3), 10e-12, WINDOW)
+        model.core_oscillation(trapezoidal_run(4.026e9, 0.01, 2.3e-3), 10e-12, WINDOW)
     with pytest.raises(ValueError, match="no oscillation"):
-        pn.oscillation(trapezoidal_run(4.026e9, 0.60, -2.3e-3, ripple=0.0), 10e-12, WINDOW)
+        model.core_oscillation(trapezoidal_run(4.026e9, 0.60, -2.3e-3, ripple=0.0), 10e-12, WINDOW)
     with pytest.raises(ValueError):
-        pn.oscillation(good.replace("e-", "x-", 1), 10e-12, WINDOW)
+        model.core_oscillation(good.replace("e-", "x-", 1), 10e-12, WINDOW)
     with pytest.raises(ValueError):
-        pn.oscillation("", 10e-12, WINDOW)
+        model.core_oscillation("", 10e-12, WINDOW)
 
 
 def test_capacitor_code():
