@@ -83,7 +83,8 @@ and hand calculation only. Bench names refer to
      - The tank budget counts the pair, the detector and the readout. The
        simulated Rp is 266 to 285 Ohm with every bit on and 352 to 385 Ohm
        with every bit off, above the plan, so the unit was set to 200 uA
-       (2.0 to 5.0 mA) to keep code 0 below the threshold.
+       (2.0 to 5.0 mA) to keep code 0 below the threshold, and later to
+       about 190 uA at tt (finding P4).
      - bench ``core`` prints Rp in oscillation at capacitor codes 0 and 15
        (rows core_rp_top and core_rp_bottom); ``calibrate`` at capacitor
        code 15.

@@ -52,7 +52,17 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Stretch attempt 2, four unit diodes on the DAC's gate line.** The core's unit diode and the PMOS output that feeds it reach the tail multiplied by 10 + CODE. Three more unit diodes in the bias block, fed by four times the PMOS current at the same density, keep the unit current and divide that noise by four. The DAC bench's tail noise at tail code 0 fell from 124 to 142 pA/sqrt(Hz) over the corners to 68 to 78, for about 0.57 mA more bias current (`signoff sim signoff/sentank.toml dac --corner CORNER --samples 0`). The estimate then read -118.10 dBc/Hz at tt, -117.87 at ss_cold and -115.02 at ff_hot at capacitor code 0, and -120.20, -120.24 and -117.89 at code 15 (commit 1f858cb, extracted core), so the stretch row is met at every corner. The extra mirror gates slow the bias's power-up to 183 us at ss_cold. This was kept.
 
-**Code 0 above the threshold.** At ff_hot with every capacitor bit off, code 0 (2.29 to 2.31 mA) already reached the trip (HIGH, 0.604 V against 0.608 V), and so it did at tt in two mismatch samples. The bias mirror's ratio came down from 1:10 to 1:9. Fixed-code runs of the extracted core then gave 0.518 V at tt, 0.462 V at ss_cold and 0.551 V at ff_hot at tail code 0 and capacitor code 0, 57 to 118 mV below each corner's trip, and 0.759 V at ss_cold at tail code 15 and capacitor code 15, 180 mV above it.
+**Code 0 above the threshold again.** At ff_hot with every capacitor bit off, code 0 (2.29 to 2.31 mA) already reached the trip (HIGH, 0.604 V against 0.608 V), and so it did at tt in two mismatch samples. The bias mirror's ratio came down from 1:10 to 1:9. Fixed-code runs of the extracted core then gave 0.518 V at tt, 0.462 V at ss_cold and 0.551 V at ff_hot at tail code 0 and capacitor code 0, 57 to 118 mV below each corner's trip, and 0.759 V at ss_cold at tail code 15 and capacitor code 15, 180 mV above it.
+
+## Run time
+
+**Rejected time points with XSPICE.** A calibrate run at tt took 512 CPU seconds, and 17% of its 169,000 time points were rejected. Ngspice lowers the truncation tolerance from 7 to 1 for a circuit that holds XSPICE devices, which the logic's d_cosim instance makes it. The calibrate bench and the phase-noise calibration now set `xtrtol=7`, which, with the gate-level drivers and buffers, took the run from 374 to 272 CPU seconds with every figure within a tenth of its margin.
+
+**Pushing follows the time step.** At ss_cold the pushing figure read 43.1 MHz/V with the lowered tolerance (steps of about 8 ps), 39.1 MHz/V at a fixed 10 ps step and 36.1 MHz/V at a fixed 5 ps step, so the figure still moves with the step by some 20%. Holding the tolerance at 7 would halve the bench's CPU but moved the ss_cold figure by 4 MHz/V, more than a tenth of its margin, so pushing keeps the lowered tolerance and the figure it has always been judged on, which lies on the pessimistic side. These runs were scratch copies of the pushing deck of commit 2030003 and its gate-level version.
+
+**Noise of a single frequency.** `noise ... lin 1 F F` returns a scalar, and indexing it as `onoise_spectrum[0]` fails, so the dac bench reads the scalar.
+
+**A capacitor-code variable that signoff already sets.** The phase-noise bench first read its capacitor code from SIGNOFF_CAP, which signoff sets to the corner's capacitor models ("typ"); it now reads SIGNOFF_CAP_CODE, set by `--at cap_code=N`.
 
 ## Layout and extraction
 
