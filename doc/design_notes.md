@@ -56,7 +56,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Run time
 
-**Rejected time points with XSPICE.** A calibrate run at tt took 512 CPU seconds, and 17% of its 169,000 time points were rejected. Ngspice lowers the truncation tolerance from 7 to 1 for a circuit that holds XSPICE devices, which the logic's d_cosim instance makes it. The calibrate bench and the phase-noise calibration now set `xtrtol=7`, which, with the gate-level drivers and buffers, took the run from 374 to 272 CPU seconds with every figure within a tenth of its margin.
+**Rejected time points with XSPICE.** A calibrate run at tt took 512 CPU seconds, and 17% of its 169,000 time points were rejected. Ngspice lowers the truncation tolerance from 7 to 1 for a circuit that holds XSPICE devices, which the logic's d_cosim instance makes it. The calibrate bench and the phase-noise calibration now set `xtrtol=7`. With the gate-level drivers and buffers already in, that and a start 24.9 ns earlier took the run from 374 to 272 CPU seconds, and every figure stayed within a tenth of its margin of the transistor cells' run.
 
 **Pushing follows the time step.** At ss_cold the pushing figure read 43.1 MHz/V with the lowered tolerance (steps of about 8 ps), 39.1 MHz/V at a fixed 10 ps step and 36.1 MHz/V at a fixed 5 ps step, so the figure still moves with the step by some 20%. Holding the tolerance at 7 would halve the bench's CPU but moved the ss_cold figure by 4 MHz/V, more than a tenth of its margin, so pushing keeps the lowered tolerance and the figure it has always been judged on, which lies on the pessimistic side. These runs were scratch copies of the pushing deck of commit 2030003 and its gate-level version.
 
