@@ -34,9 +34,9 @@ xip outp outn iref vref en clk b0 b1 b2 b3 code0 code1 code2 code3 done low high
 set num_threads=1
 
 * Keep the truncation tolerance of 1 that ngspice sets for a circuit with XSPICE
-* devices. The pushing figure depends on the step pattern. At ss_cold it read
-* 43.6 MHz/V here, 39.1 MHz/V with the default tolerance of 7 (every step 10 ps)
-* and 36.1 MHz/V at a fixed 5 ps step.
+* devices. The pushing figure depends on the step pattern. At ss_cold, with the
+* bias mirror of commit 2030003, it read 43.6 MHz/V here, 39.1 MHz/V with the
+* default tolerance of 7 (every step 10 ps) and 36.1 MHz/V at a fixed 5 ps step.
 save v(vdd) v(outp) v(outn) v(done)
 tran 10p 665.1n
 let vd = v(outp) - v(outn)
