@@ -52,6 +52,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Stretch attempt 2, four unit diodes on the DAC's gate line.** The core's unit diode and the PMOS output that feeds it reach the tail multiplied by 10 + CODE. Three more unit diodes in the bias block, fed by four times the PMOS current at the same density, keep the unit current and divide that noise by four. The DAC bench's tail noise at tail code 0 fell from 124 to 142 pA/sqrt(Hz) over the corners to 68 to 78, for about 0.57 mA more bias current (`signoff sim signoff/sentank.toml dac --corner CORNER --samples 0`). The estimate then read -118.10 dBc/Hz at tt, -117.87 at ss_cold and -115.02 at ff_hot at capacitor code 0, and -120.20, -120.24 and -117.89 at code 15 (commit 1f858cb, extracted core), so the stretch row is met at every corner. The extra mirror gates slow the bias's power-up to 183 us at ss_cold. This was kept.
 
+**K also moves the detector.** Stepping IREF moves the detector's bleed currents too, because they come from the same filtered gate line, so the measured K holds the detector's loading as well as the tail's. That is right for the mirror's and IREF's noise, but the DAC's unit diodes, now most of the tail noise, move the tail alone. Copies of the bench's two current-step decks at ff_hot from the CI run of commit ef86ca7, with the detector's bleed fed from a fixed 10.5 uA instead, gave K = -16.49 MHz/mA against the bench's -16.95 MHz/mA (ngspice run by hand, measured with sentank.model's oscillation measure). The bench's K is therefore 0.24 dB pessimistic in the offset part, about 0.1 dB in the whole figure, and is kept.
+
 **Code 0 above the threshold again.** At ff_hot with every capacitor bit off, code 0 (2.29 to 2.31 mA) already reached the trip (HIGH, 0.604 V against 0.608 V), and so it did at tt in two mismatch samples. The bias mirror's ratio came down from 1:10 to 1:9. Fixed-code runs of the extracted core then gave 0.518 V at tt, 0.462 V at ss_cold and 0.551 V at ff_hot at tail code 0 and capacitor code 0, 57 to 118 mV below each corner's trip, and 0.759 V at ss_cold at tail code 15 and capacitor code 15, 180 mV above it.
 
 ## Run time
