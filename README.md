@@ -133,7 +133,7 @@ CI must finish within 120 minutes on a machine that may have only 2 cores, and m
 | `.ci/run` of commit ef86ca7 | 7,808 s (130.1 min) | 21.3 min | 0.51 |
 | `.ci/run` of commit 44d3a58 | 8,227 s (137.1 min) | 21.1 min | 0.54 |
 
-Both ran on one 8-core machine, each on a clean clone with an empty HOME and CI=true. The run of 8c997f8 had up to eight single-thread simulations of other work beside it for most of its time, which stretched its wall time and may have raised its CPU time by a few percent; the run of ef86ca7 ran alone. The run of 44d3a58 adds a refactor of the model and phase-noise benches' shared deck and documents, printed every figure of the run of ef86ca7 unchanged, and had two hand-run ngspice checks of about 100 s each beside it; the 5% between the two is mostly the spread of one machine from run to run. On 2 cores the new run would take about 65 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
+Both ran on one 8-core machine, each on a clean clone with an empty HOME and CI=true. The run of 8c997f8 had up to eight single-thread simulations of other work beside it for most of its time, which stretched its wall time and may have raised its CPU time by a few percent; the run of ef86ca7 ran alone. The run of 44d3a58 adds a refactor of the model and phase-noise benches' shared deck and documents, printed every figure of the run of ef86ca7 unchanged, and had two hand-run ngspice checks of about 100 s each beside it; the 5% between the two lies within the 12% that this project has seen between two whole runs of unchanged figures on one machine. On 2 cores the new run would take about 65 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
 
 Most of the saving is in the 21 calibrations (three corners and six mismatch samples at each) and the calibrations inside pushing and phase_noise. One calibrate run at tt took 512 CPU seconds with the transistor cells at 10 ps (profiled with `rusage all`: 71% device evaluation, 20% factorisation, 169,000 time points of which 17% were rejected, because ngspice lowers the truncation tolerance for a circuit with XSPICE devices). The gate-level drivers and buffers took it to 374 s, holding the truncation tolerance at its default and moving the run 24.9 ns earlier to 272 s, and the 20 ps step to 181 s, 0.36 to 0.42 of the base over the three corners. Pushing keeps the 10 ps step and the lowered tolerance, because the default tolerance moved its ss_cold figure by 4 MHz/V, more than a tenth of its margin; it came to 0.71 to 0.89 of its base. These single runs were scratch copies of the signoff decks, base and new side by side under the same load.
 
