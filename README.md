@@ -119,7 +119,7 @@ Each bench is a plain ngspice deck in benches/, except phase_noise, model, logic
 
 The model, logic and flow benches are commands. The model bench runs two ngspice at a time and measures each frequency over about 100 periods at a fixed 10 ps step, corrected for the trapezoidal rule's slip, so the 0.1% bead shift is known to 0.25 ppm. The phase-noise bench measures the frequency of its two current steps the same way, over 30 ns each. Run it at another capacitor code with `--at cap_code=N`. The logic bench compiles the RTL from source into its own folder, so a stale build cannot stand in for it. The flow bench fails on a missing report or an unparsed line.
 
-The calibrate and pushing benches, and the calibration of the phase_noise bench, run the kit cells outside the analog blocks as XSPICE gates: the switch drivers (circuits/sentank_drivers_gates.spice in place of circuits/sentank_drivers.spice, instantiated by circuits/sentank_top_gates.spice) and the calibration logic's input and output buffers (circuits/sentank_logic.spice). Each gate carries its kit cell's first-stage delay and edge, measured in ngspice from the kit cell at each corner, and drives a transistor inverter sized as the cell's own output stage, so every switch gate, bias line and logic output is driven by real devices. The inv_1 cells on the bank's bias lines stay transistors, because each is its own output stage. The inputs keep the kit pins' load as capacitors. The deck's supply selects the delay set (1.08 V for ss_cold, 1.2 V for tt, 1.32 V for ff_hot). The coil, core, bias mirror, detector and comparator, its latch and clock buffer included, are transistors in every bench, and the startup, tuning, core, model, dac and bank benches keep the drivers at transistor level. The calibrate bench runs at a 20 ps step and holds ngspice's truncation tolerance at its default of 7, which ngspice otherwise lowers to 1 for a circuit with XSPICE devices. Each of these changes was checked on the circuit before the bias change, scratch copies of the calibrate and pushing decks of commit 2c21a9b against those of commit 2030003 at tt, ss_cold and ff_hot: every figure moved by less than a tenth of its margin, the largest being the amplitude at ss_cold and capacitor code 0 (4.3 mV against 7.0 mV), all of it from the 20 ps step.
+The calibrate and pushing benches, and the calibration of the phase_noise bench, run the kit cells outside the analog blocks as XSPICE gates: the switch drivers (circuits/sentank_drivers_gates.spice in place of circuits/sentank_drivers.spice, instantiated by circuits/sentank_top_gates.spice) and the calibration logic's input and output buffers (circuits/sentank_logic.spice). Each gate carries its kit cell's first-stage delay and edge, measured in ngspice from the kit cell at each corner, and drives a transistor inverter sized as the cell's own output stage, so every switch gate, bias line and logic output is driven by real devices. The inv_1 cells on the bank's bias lines stay transistors, because each is its own output stage. The inputs keep the kit pins' load as capacitors. The deck's supply selects the delay set (1.08 V for ss_cold, 1.2 V for tt, 1.32 V for ff_hot), so a crossed corner that pairs fast transistors with 1.08 V, or slow ones with 1.32 V, runs the gates with the other process's delays; the crossed-corner calibration ran at ss_cold_passives_bcs, where the set is the right one. The coil, core, bias mirror, detector and comparator, its latch and clock buffer included, are transistors in every bench, and the startup, tuning, core, model, dac and bank benches keep the drivers at transistor level. The calibrate bench runs at a 20 ps step and holds ngspice's truncation tolerance at its default of 7, which ngspice otherwise lowers to 1 for a circuit with XSPICE devices. Each of these changes was checked on the circuit before the bias change, scratch copies of the calibrate and pushing decks of commit 2c21a9b against those of commit 2030003 at tt, ss_cold and ff_hot: every figure moved by less than a tenth of its margin, the largest being the amplitude at ss_cold and capacitor code 0 (4.3 mV against 7.0 mV), all of it from the 20 ps step.
 
 Every bench that runs the core loads it with the detector and with the readout at its largest allowed load (benches/fixture.spice). Clocks and enables come through 50 Ohm with 200 ps edges, static codes through 1 kOhm, IREF from a current source with 1 MOhm across it, and VREF through 2 kOhm. Ngspice's devices are silent in a transient, so a 1 fF imbalance in the readout load seeds start-up at about the tank's own kT/C noise.
 

@@ -56,6 +56,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Code 0 above the threshold again.** At ff_hot with every capacitor bit off, code 0 (2.29 to 2.31 mA) already reached the trip (HIGH, 0.604 V against 0.608 V), and so it did at tt in two mismatch samples. The bias mirror's ratio came down from 1:10 to 1:9. Fixed-code runs of the extracted core then gave 0.518 V at tt, 0.462 V at ss_cold and 0.551 V at ff_hot at tail code 0 and capacitor code 0, 57 to 118 mV below each corner's trip, and 0.759 V at ss_cold at tail code 15 and capacitor code 15, 180 mV above it.
 
+**Fault patch out of step.** After the bias block gained its shared unit diodes, the filter fault's patch still applied, but only with fuzz, because a comment line in its context had changed. The patch was written again from the new netlist, so it applies exactly.
+
+**Power-up figure missing at ss_cold.** With the larger mirror the bias settled more slowly, and at ss_cold the unit current was still moving at 250 us of the dac bench's 300 us run, so the bench printed no power-up figure there. The run is now 600 us long and checks its drift at 500 us; ss_cold settles in 183 us.
+
 ## Run time
 
 **Rejected time points with XSPICE.** A calibrate run at tt took 512 CPU seconds, and 17% of its 169,000 time points were rejected. Ngspice lowers the truncation tolerance from 7 to 1 for a circuit that holds XSPICE devices, which the logic's d_cosim instance makes it. The calibrate bench and the phase-noise calibration now set `xtrtol=7`. With the gate-level drivers and buffers already in, that and a start 24.9 ns earlier took the run from 374 to 272 CPU seconds, and every figure stayed within a tenth of its margin of the transistor cells' run.
