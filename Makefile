@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup rtl model gmid coil layout extract layout-plot flow test signoff check calibrate crossings clean
 
-all: rtl model gmid coil extract
+all: rtl model gmid coil layout extract
 
 # install the Python packages the tests and the layout use
 setup:
@@ -35,19 +35,24 @@ coil:
 	mkdir -p build/coil
 	$(PYTHON) -m sentank.coil --emit build/coil/sentank_coil.spice
 
-# core layout from the kit's PCells, checked by signoff/sentank_core.toml
-layout:
-	$(PYTHON) layout/sentank_core.py
+# layouts from the kit's PCells, each checked by its own configuration
+# signoff/CELL.toml; layout-core, layout-detector and so on draw one
+LAYOUTS := core detector comparator bias
+
+layout: $(LAYOUTS:%=layout-%)
+
+layout-%:
+	$(PYTHON) layout/sentank_$*.py
 
 # core netlist that every bench simulates: Magic's extraction through signoff,
 # with the fingers of each device merged back into one
-extract: layout
+extract: layout-core
 	signoff extract layout/magic.toml sentank_core
 	$(PYTHON) -m sentank.extraction build/extracted/sentank_core.spice build/core/sentank_core.spice
 
-# picture of the core layout for the documents
+# pictures of the layouts for the documents
 layout-plot: layout
-	$(PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py $(LAYOUTS:%=sentank_%)
 
 # logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
 flow:
@@ -90,7 +95,7 @@ records: all
 plots: layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_datasheet.py
-	$(PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py $(LAYOUTS:%=sentank_%)
 
 # Crossed corners, outside CI's whole runs. Each bench runs its crossings in
 # turn, because signoff sim empties the bench's folder on every run.

@@ -1,4 +1,4 @@
-# Sentank core layout plot
+# Sentank layout plots
 
 import os
 import sys
@@ -6,8 +6,6 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCE = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
-OUTPUT = os.path.join(ROOT, "doc", "sentank_core_layout.png")
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # layers shown, in the kit's colours
@@ -15,11 +13,13 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (1
          (8, 25), (10, 25), (126, 25)}
 
 
-def main():
+def plot(cell):
     # The image is generated from the GDS; it is never edited by hand.
-    print(f"reading {os.path.relpath(SOURCE, ROOT)}")
+    source = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    output = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+    print(f"reading {os.path.relpath(source, ROOT)}")
     view = lay.LayoutView()
-    view.load_layout(SOURCE, False)
+    view.load_layout(source, False)
     view.load_layer_props(PROPERTIES)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
@@ -38,8 +38,14 @@ def main():
         layers.next()
 
     view.zoom_fit()
-    view.save_image(OUTPUT, 900, 800)
-    print(f"wrote {os.path.relpath(OUTPUT, ROOT)}, {os.path.getsize(OUTPUT) // 1024} kB")
+    view.save_image(output, 900, 800)
+    print(f"wrote {os.path.relpath(output, ROOT)}, {os.path.getsize(output) // 1024} kB")
+
+
+def main():
+    # plot each cell named, the core by default
+    for cell in sys.argv[1:] or ["sentank_core"]:
+        plot(cell)
     return 0
 
 
