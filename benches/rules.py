@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sentank core LU.b and wide-metal spacing."""
+"""Sentank core LU.b, wide-metal spacing and current density."""
 
 import os
 import sys
@@ -32,6 +32,7 @@ def main():
             raise rules.RuleError(f"ports not labelled in the top cell: {', '.join(missing)}")
         print(f"rules: {len(ports)} ports of the extracted {CELL} are labelled in {LAYOUT}")
         figures = rules.measure(path, CELL)
+        figures.update(rules.measure_current(path, CELL))
     except rules.RuleError as error:
         raise SystemExit(f"rules: failed: {error}") from None
     rules.report(figures)

@@ -23,6 +23,10 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
 }
 
 LU_B_DISTANCE = 20.0
@@ -214,6 +218,131 @@ def metal_spacing(layout, cell):
         figures["metal_spacing_worst_um"] = round(worst[0] * layout.dbu, 3)
         figures["metal_spacing_required_um"] = round(worst[1] * layout.dbu, 3)
     return figures
+
+
+# Current density
+# The kit's technology LEF gives the average current that a wire may carry per
+# um of width and a via cut in all. A net is the metal joined through Via1 to
+# Via4 from its label. Wires of a net at most FEED_WIDTH wide each feed one
+# device finger and share the net's current among them; every wider part, the
+# trunk, must carry the whole current at its narrowest, and the cuts of each
+# via layer must carry it together. Contacts to diffusion and poly are not
+# followed, so a net ends at its devices.
+DENSITY_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+CUT_MA = 0.4
+FEED_WIDTH = 0.3
+STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
+         ("Metal4", "Via4", "Metal5"))
+TEXT_PURPOSE = 25
+
+
+@dataclass(frozen=True)
+class Branch:
+    label: str
+    layer: str
+    current_ma: float
+
+
+# The tail's path and its return at code 15 and ff_hot: 208 uA a DAC unit, so
+# 25 units in the tail, each segment its own units, and 26 with the DAC's unit
+# diode in the return, which leaves the core on its Metal5 VSS pin.
+CORE_BRANCHES = (
+    Branch("TAIL", "Metal2", 5.2),
+    Branch("MB", "Metal4", 2.08),
+    Branch("M3", "Metal4", 1.664),
+    Branch("M2", "Metal4", 0.832),
+    Branch("M1", "Metal4", 0.416),
+    Branch("M0", "Metal4", 0.208),
+    Branch("VSS", "Metal5", 5.408),
+)
+
+
+def label_point(layout, cell, branch):
+    number = LAYERS[branch.layer][0]
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer != number:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == branch.label:
+                return shape.text.trans.disp
+    raise RuleError(f"no label {branch.label} on {branch.layer} in the top cell")
+
+
+def net_of(layout, cell, branch):
+    """Every polygon of the net under the branch's label, by layer."""
+    layers = {name for level in STACK for name in level}
+    shapes = {name: region(layout, cell, name) for name in layers}
+    point = label_point(layout, cell, branch)
+    net = {name: db.Region() for name in layers}
+    net[branch.layer] = shapes[branch.layer].interacting(db.Region(db.Box(point, point).enlarged(1)))
+    if net[branch.layer].is_empty():
+        raise RuleError(f"label {branch.label} is not on {branch.layer}")
+
+    # grow through the vias until nothing more joins
+    count = -1
+    while count != sum(region.count() for region in net.values()):
+        count = sum(region.count() for region in net.values())
+        for lower, via, upper in STACK:
+            cuts = shapes[via].interacting(net[lower]).interacting(shapes[upper]) + \
+                shapes[via].interacting(net[upper]).interacting(shapes[lower])
+            net[via] = cuts.merged()
+            net[lower] = shapes[lower].interacting(net[lower] + cuts)
+            net[upper] = shapes[upper].interacting(net[upper] + cuts)
+    return net
+
+
+def narrowest(region, layout):
+    pairs = region.width_check(to_dbu(layout, 1000), False, db.Metrics.Projection)
+    if pairs.is_empty():
+        return None
+    return min(pair.distance() for pair in pairs.each()) * layout.dbu
+
+
+def branch_ratios(layout, cell, branch):
+    """Current over capacity of each part of one net, worst first."""
+    net = net_of(layout, cell, branch)
+    half = to_dbu(layout, FEED_WIDTH) // 2
+    ratios = []
+    for name, density in DENSITY_MA_PER_UM.items():
+        metal = net[name]
+        if metal.is_empty():
+            continue
+        trunk = metal.sized(-half).sized(half) & metal
+        feeds = metal - trunk
+        width = narrowest(trunk, layout) if not trunk.is_empty() else None
+        if width is not None:
+            ratios.append((branch.current_ma / (width * density), f"{name} trunk {width:.3f} um"))
+        if not feeds.is_empty():
+            count = feeds.count()
+            width = narrowest(feeds, layout)
+            ratios.append((branch.current_ma / count / (width * density),
+                           f"{name} feeds, {count} at least {width:.3f} um"))
+    for _, via, _ in STACK:
+        cuts = net[via].count()
+        if cuts:
+            ratios.append((branch.current_ma / (cuts * CUT_MA), f"{via} {cuts} cuts"))
+    return sorted(ratios, reverse=True)
+
+
+def current_density(layout, cell, branches=CORE_BRANCHES):
+    figures = {"current_density_violations": 0}
+    worst = 0.0
+    for branch in branches:
+        ratios = branch_ratios(layout, cell, branch)
+        if not ratios:
+            raise RuleError(f"net {branch.label} has no metal to judge")
+        ratio, where = ratios[0]
+        log(f"current density: {branch.label} at {branch.current_ma} mA, worst {ratio:.2f} of the limit ({where})")
+        if ratio > 1:
+            figures["current_density_violations"] += 1
+        worst = max(worst, ratio)
+    figures["current_density_worst_ratio"] = round(worst, 3)
+    return figures
+
+
+def measure_current(path, cell_name=None, branches=CORE_BRANCHES):
+    layout, cell = load(path, cell_name)
+    return current_density(layout, cell, branches)
 
 
 def labels(path, cell_name=None):

@@ -58,6 +58,17 @@ SPACING = {
 
 FAILING = ("missing", "garbled", "truncated", "empty", "two_tops")
 
+# Violations and worst ratio of current to capacity for a 5.2 mA TAIL net
+CURRENT = {
+    "current_narrow": (1, 5.2 / 5.0),
+    "current_wide": (0, 5.2 / 5.4),
+    "current_feeds": (0, 5.2 / 5.4),
+    "current_few_cuts": (1, 5.2 / 4.8),
+    "current_enough_cuts": (0, 5.2 / 5.4),
+}
+CURRENT_FAILING = ("current_unlabelled", "current_label_off_metal")
+TAIL = (rules.Branch("TAIL", "Metal2", 5.2),)
+
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
@@ -76,7 +87,7 @@ def command(*arguments):
 # Case files
 def test_every_case_is_judged(cases):
     written = {path.stem for path in cases.glob("*.gds")}
-    expected = set(LATCHUP) | set(SPACING) | set(FAILING) - {"missing"}
+    expected = set(LATCHUP) | set(SPACING) | set(CURRENT) | set(CURRENT_FAILING) | set(FAILING) - {"missing"}
     assert written == expected
 
 
@@ -109,6 +120,30 @@ def test_spacing(cases, name):
         assert figures["metal_spacing_worst_um"] == pytest.approx(worst, abs=0.001)
         assert figures["metal_spacing_required_um"] == pytest.approx(required, abs=0.001)
     assert figures["lu_b_violations"] == 0
+
+
+# Current density
+@pytest.mark.parametrize("name", sorted(CURRENT))
+def test_current_density(cases, name):
+    violations, ratio = CURRENT[name]
+    figures = rules.measure_current(cases / f"{name}.gds", name, TAIL)
+    print(f"{name}: {figures}")
+
+    assert figures["current_density_violations"] == violations
+    assert figures["current_density_worst_ratio"] == pytest.approx(ratio, abs=0.002)
+
+
+@pytest.mark.parametrize("name", CURRENT_FAILING)
+def test_current_density_needs_its_label(cases, name):
+    with pytest.raises(rules.RuleError):
+        rules.measure_current(cases / f"{name}.gds", name, TAIL)
+
+
+def test_current_density_holds_the_core_nets():
+    names = [branch.label for branch in rules.CORE_BRANCHES]
+    print(f"core nets: {names}")
+    assert names == ["TAIL", "MB", "M3", "M2", "M1", "M0", "VSS"]
+    assert rules.CORE_BRANCHES[0].current_ma == pytest.approx(25 * 0.208)
 
 
 # Command line

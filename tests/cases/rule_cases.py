@@ -15,6 +15,8 @@ PSD = (14, 0)
 NWELL = (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+VIA2 = (29, 0)
+METAL2_TEXT = (10, 25)
 
 # Wide width, neighbour width, required space, step across it, length
 FAMILIES = {
@@ -108,21 +110,55 @@ def spacing_cases():
     return cases
 
 
+# Current-density cases, each a TAIL net on Metal2 carrying 5.2 mA
+def label(text, x, y):
+    return [(METAL2_TEXT, text, x, y)]
+
+
+def via_column(x, y, count):
+    return [(VIA2, x, y + 0.5 * index, x + 0.19, y + 0.5 * index + 0.19) for index in range(count)]
+
+
+def current_cases():
+    metal2, metal3 = METALS["Metal2"], METALS["Metal3"]
+    cases = {
+        "current_narrow": [(metal2, 0, 0, 20, 2.5)] + label("TAIL", 1, 1),
+        "current_wide": [(metal2, 0, 0, 20, 2.7)] + label("TAIL", 1, 1),
+        "current_unlabelled": [(metal2, 0, 0, 20, 2.7)],
+        "current_label_off_metal": [(metal2, 0, 0, 20, 2.7)] + label("TAIL", 30, 1),
+    }
+
+    # a wide trunk with 20 fingers' feeds of 0.26 um, 0.26 mA each, under 0.52 mA
+    feeds = [(metal2, 0.5 + index, 2.7, 0.76 + index, 5) for index in range(20)]
+    cases["current_feeds"] = [(metal2, 0, 0, 21, 2.7)] + feeds + label("TAIL", 1, 1)
+
+    # a wide Metal2 piece that reaches a wide Metal3 one through 12 cuts (4.8 mA) or 14 (5.6 mA)
+    for name, count in (("current_few_cuts", 12), ("current_enough_cuts", 14)):
+        cuts = via_column(19.3, 0.2, 4) + via_column(19.8, 0.2, 4) + via_column(20.3, 0.2, 4)
+        cuts += via_column(20.8, 0.2, count - 12)
+        cases[name] = [(metal2, 0, 0, 21.2, 2.7), (metal3, 19, 0, 40, 2.7)] + cuts + label("TAIL", 1, 1)
+    return cases
+
+
 # Writing
 def write(path, name, shapes):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    for (layer, datatype), x1, y1, x2, y2 in shapes:
+    for (layer, datatype), *rest in shapes:
         index = layout.layer(layer, datatype)
-        cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+        if isinstance(rest[0], str):
+            text, x, y = rest
+            cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        else:
+            cell.shapes(index).insert(db.DBox(*rest))
     layout.write(str(path))
 
 
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, shapes in {**latchup_cases(), **spacing_cases()}.items():
+    for name, shapes in {**latchup_cases(), **spacing_cases(), **current_cases()}.items():
         write(folder / f"{name}.gds", name, shapes)
         print(f"rule_cases: {name}.gds", flush=True)
 
