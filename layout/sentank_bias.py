@@ -33,8 +33,9 @@ NTAP_GAP = 2.0
 # channel tracks above each row's gate bar, in its own frame
 TRACKS = {"GATE": (7.9, 8.4), "IUNIT": (8.8, 9.4), "IREF": (9.8, 10.3), "IDET": (10.7, 11.2)}
 
-# risers beside the array, as (centre, half width); IUNIT carries 0.72 mA
-RISERS = {"IDET": (1.9, 0.2), "IUNIT": (37.8, 0.3), "GATE": (38.8, 0.2), "IREF": (39.6, 0.2)}
+# Risers beside the array, as (centre, half width). IUNIT's is wider with
+# four Via2 cuts at the bottom, because it carries 0.74 mA and a cut 0.4 mA.
+RISERS = {"IDET": (1.9, 0.2), "IUNIT": (37.8, 0.5), "GATE": (38.8, 0.2), "IREF": (39.6, 0.2)}
 
 # bottom tracks from the risers to the resistor, the MIM and the shared diodes
 IUNIT_TRACK = (0.2, 1.0)
@@ -108,11 +109,11 @@ def draw_mirror(canvas, devices):
         y = ROW_Y + row * ROW_PITCH
         bus = {net: (METAL3, y + low, y + high) for net, (low, high) in TRACKS.items()}
 
-        # dummies at both row ends
+        # place a dummy at each row end
         for slot in (0, COLUMNS + 1):
             draw_mos(canvas, devices, "mirror_unit", ARRAY_X + slot * UNIT_PITCH, y, bar_depth=0.6, dummy=True)
 
-        # units: source to the tie bar, drain and gate up to their tracks
+        # place the units, sources to the tie bar, drains and gates up to their tracks
         for column in range(COLUMNS):
             x = ARRAY_X + (column + 1) * UNIT_PITCH
             kind = role(row, column)
@@ -124,10 +125,10 @@ def draw_mirror(canvas, devices):
             land(canvas, x + centre(strips[1]), bus[drain])
             land(canvas, x + centre(strips[0]), bus[gate])
 
-        # source bar over the row's tie
+        # join the sources on the row's tie
         canvas.rect(METAL1, 0.08, y - TIE_BELOW + 0.11, array_right, y - 0.55)
 
-        # tracks out to the risers
+        # run the tracks out to the risers
         used = ["GATE", "IUNIT"] + (["IREF", "IDET"] if row == 2 else [])
         for net in used:
             centre_x, half = RISERS[net]
@@ -144,7 +145,7 @@ def draw_mirror(canvas, devices):
     if counts != {"diode": 2, "unit": 72, "detector": 1}:
         raise SystemExit(f"unit ratio broken: {counts}")
 
-    # risers: IDET, IUNIT and IREF down to the bottom edge, GATE to its track
+    # take IDET, IUNIT and IREF down to the bottom edge, GATE to its track
     top_row = ROW_Y + (ROWS - 1) * ROW_PITCH
     middle_row = ROW_Y + 2 * ROW_PITCH
     reach = {"IDET": middle_row + TRACKS["IDET"][1], "IREF": middle_row + TRACKS["IREF"][1],
@@ -169,12 +170,12 @@ def draw_filter(canvas, devices):
         y = RESISTOR_Y - 0.9
         canvas.rect(VIA1, heads[net] - 0.095, y - 0.095, heads[net] + 0.095, y + 0.095)
 
-    # IREF head to its riser
+    # join the IREF head to its riser
     iref_x, half = RISERS["IREF"]
     y = RESISTOR_Y - 0.9
     canvas.rect(METAL2, iref_x - half, y - 0.25, heads["IREF"] + 0.2, y + 0.25)
 
-    # GATE head down to the GATE track, which runs from the riser to the MIM
+    # take the GATE head down to the GATE track, which runs from the riser to the MIM
     gate_x = heads["GATE"]
     canvas.rect(METAL2, gate_x - 0.2, GATE_TRACK[0], gate_x + 0.2, y + 0.25)
     canvas.vias(VIA2, gate_x - 0.2, GATE_TRACK[0], gate_x + 0.2, GATE_TRACK[1])
@@ -184,7 +185,7 @@ def draw_filter(canvas, devices):
     canvas.rect(METAL3, riser_x - half, GATE_TRACK[0], x1, GATE_TRACK[1])
     canvas.rect(METAL3, x0, GATE_TRACK[0], x1, y0)
 
-    # MIM, top plate GATE through the tab, bottom plate to the VDD ring
+    # place the MIM, top plate to GATE through the tab, bottom plate to the VDD ring
     canvas.place(devices.cells["filter_cap"], MIM_X, MIM_Y)
     canvas.stack(METAL3, TOPMETAL1, x0, y0, x1, y1)
     canvas.rect(TOPMETAL1, x0, y0, x1, MIM_Y + 1.0)
@@ -206,12 +207,12 @@ def draw_share(canvas, devices):
             draw_mos(canvas, devices, "share_unit", x, SHARE_Y, bar_depth=0.7, dummy=True)
             continue
 
-        # drain and gate stubs meet on Metal2, so each unit is a diode
+        # join drain and gate stubs on Metal2, so that each unit is a diode
         end = bar_top + 0.6 - SHARE_Y
         draw_mos(canvas, devices, "share_unit", x, SHARE_Y, bar=(0, 2), bar_depth=0.7, stubs=(1,),
                  stub_end=end, gate_strip=1, gate_end=end)
 
-    # source bar on the ring, IUNIT bar on Metal2 down to the IUNIT track
+    # join the sources on the ring, and the IUNIT bar down to the IUNIT track
     x0, y0, x1, y1 = SHARE_RING
     canvas.rect(METAL1, x0 + 0.08, y0 + 0.08, x1 - 0.08, SHARE_Y - 0.3)
     first = SHARE_X + SHARE_PITCH + middle
@@ -235,7 +236,7 @@ def build():
     library.add(top)
     canvas = Canvas(top)
 
-    # kit devices, one PCell at a time
+    # make the kit devices, one PCell at a time
     print("making the kit devices")
     devices = Devices()
     devices.make("mirror_unit", "pmos", {"w": "7u", "l": "1u", "ng": 1})
@@ -249,7 +250,7 @@ def build():
                      {"w": f"{width}u", "l": f"{length}u"})
     devices.load(library)
 
-    # ties, and one NWell over the mirror and the resistor
+    # place the ties, and one NWell over the mirror and the resistor
     for kind, box in boxes:
         tie(canvas, devices, kind, *box)
     top_tie = ROW_Y + ROWS * ROW_PITCH - TIE_BELOW + 1.0
