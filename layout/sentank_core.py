@@ -361,6 +361,12 @@ def draw_pair(canvas, devices, g):
     for layer, y0, y1 in bus:
         canvas.rect(layer, -outer, y0, outer, y1)
 
+    # Raise the tie row above the pair to Metal3 across the buses. Without
+    # it the bank's lowest control row saw the top bus, one tank node on the
+    # row's own layer, and coupled 14% more to OUTN than to OUTP.
+    x0, y0, x1, y1 = g["ties"][1]
+    canvas.stack(METAL1, METAL3, -outer - 1.5, y0 + 0.1, outer + 1.5, y1 - 0.1)
+
     # rows: A drains OUTP, B drains OUTN, alternating, and mirrored between the rows
     for row, origin, flipped in ((1, g["row1"], False), (2, g["row2"] + 4, True)):
         for k in range(8):
