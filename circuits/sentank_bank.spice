@@ -18,13 +18,12 @@ xrb B SWB VSS rhigh w=0.5u l=18u
 * Four binary bits of equal units and the fixed part of the tank. BANK0 is the LSB.
 .subckt sentank_bank OUTP OUTN BANK0 BANK1 BANK2 BANK3 BANKB0 BANKB1 BANKB2 BANKB3 VSS
 
-* Fixed tank capacitor, 698 fF. Two equal halves with their plates swapped
-* give each tank node the same bottom-plate load. 231 um2 each (the area of a
-* 15.2 um square) centres the band of the extracted core between ss_cold and
-* ff_hot; drawn 7.6 by 30.4 um so that both halves sit side by side between the
-* tank straps with short plate feeds.
-xfixp OUTP OUTN cap_cmim w=7.6u l=30.4u
-xfixn OUTN OUTP cap_cmim w=7.6u l=30.4u
+* Fixed tank capacitor, two equal halves with their plates swapped, so that
+* each tank node gets the same bottom-plate load. 7.6 by 28.5 um each centres
+* the band of the extracted core between ss_cold and ff_hot, and the long
+* narrow halves sit side by side between the tank straps.
+xfixp OUTP OUTN cap_cmim w=7.6u l=28.5u
+xfixn OUTN OUTP cap_cmim w=7.6u l=28.5u
 
 * bit 0, 1 unit
 xbit0_1 OUTP OUTN BANK0 BANKB0 VSS sentank_bank_unit

@@ -15,10 +15,10 @@ from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
 
-# fixed capacitor: two halves of 7.6 um by 30.4 um (the area of 15.2 um square)
+# fixed capacitor: two halves of 7.6 um by 28.5 um
 # side by side, 2 um apart, their top plates on six alternating TopMetal2 strips
 FIXED_WIDTH = 7.6
-FIXED_LENGTH = 30.4
+FIXED_LENGTH = 28.5
 FIXED_GAP = 2.0
 FIXED_STRIPS = 6
 
@@ -257,23 +257,17 @@ def draw_bank(canvas, devices, g):
             draw_switch_nodes(canvas, left, left + switch["width"], activ_top, low, high)
 
             # Run the tracks from the switch halves to the bottom plates on
-            # Metal4, and double them on Metal3 from the band's last switch
-            # outwards and on Metal2 up to the bias joins. A unit's
-            # capacitance is fed through about 60 to 100 um of track, so its
-            # sheet resistance sets most of the bank's wiring loss.
+            # Metal4, doubled on Metal3 from the band's last switch outwards.
+            # A unit is fed through 45 to 105 um of track, so its sheet
+            # resistance sets most of the bank's wiring loss.
             middle = left + switch["width"] / 2
             clear = 7 * (units - 1) / 2 + switch["width"] / 2 + 1.0
-            joins = min(edge + cap + 0.5, min(join_x.values()) - 0.5)
             for side in (-1, 1):
                 inner_end = middle + side * 0.15
                 far_end = side * (edge + cap + 0.5)
                 canvas.rect(METAL4, inner_end, low, far_end, high)
                 canvas.rect(METAL3, side * clear, low, far_end, high)
                 canvas.vias(VIA3, side * clear, low, far_end, high)
-                canvas.rect(METAL2, side * clear, low, side * joins, high)
-                for start, end in ((clear, BIAS_NEAR - 0.7), (BIAS_NEAR + 0.7, joins)):
-                    if end - start > 1.0:
-                        canvas.vias(VIA2, side * start, low, side * end, high)
                 canvas.vias(VIA4, side * (edge - 0.5), low, far_end, high)
 
             # bias resistors, switch node at the inner head
