@@ -7,9 +7,12 @@
 * differential peak at tt. One resistor type keeps the ratio flat over corners.
 * The ladder is 64 equal units of 2.76 um in series (4, 19 and 41), as drawn
 * in the interleaved array, so that every unit carries the same head
-* resistance and schematic and layout simulate alike. The counts keep both
-* taps within 1 mV of the former 10.7, 52.6 and 113.3 um resistors at every
-* corner, and the total body length is unchanged.
+* resistance and schematic and layout simulate alike. The total body length
+* is that of the former 10.7, 52.6 and 113.3 um resistors. An operating point
+* of both ladders, each fed from 0.75 V through 2 kOhm, puts TAPH 0.86, 1.01
+* and 0.54 mV below the former tap at tt, ss_cold and ff_hot, and TAPL within
+* 0.3 mV of it. The detector bench on the schematic then trips 1.6 to 1.7 mV
+* lower at each of those corners (0.589 V at tt, against 0.591 V).
 xrtop1 VREF LT1 VSS rhigh w=1u l=2.76u
 xrtop2 LT1 LT2 VSS rhigh w=1u l=2.76u
 xrtop3 LT2 LT3 VSS rhigh w=1u l=2.76u
