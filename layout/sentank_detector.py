@@ -14,7 +14,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_detector.gds")
 
 # cell outline: the tie ring's outer edge
 EDGE = 26.0
-BOTTOM = -71.4
+BOTTOM = -73.4
 
 # capacitors, with the kit's 0.6 um of Metal5 round each MIM (MIM.c)
 COUPLING_SIDE = 14.1
@@ -53,18 +53,24 @@ RISER_X = {"TAPL": 22.9, "TAPH": -24.1}
 VDD_X = 6.07
 DETECT_X = 8.0
 
-# Ladder of 64 units of 2.76 um: each column is one unit in row A over one in
-# row B, joined in the middle. Column 15 holds the single units of the middle
-# (A) and bottom (B) resistors, joined at TAPL. Every other column is a double
-# unit of one resistor, and the pattern is mirrored about the array's centre.
-UNIT_LENGTH = 2.76
+# Ladder of 128 units of 1.33 um: each column is four units in series, in
+# rows A to D. Column 15 holds the middle resistor's last unit (A) and the
+# bottom resistor's first three (B to D), joined at TAPL. Every other column
+# is a quad unit of one resistor, and the pattern is mirrored about the
+# array's centre.
+UNIT_LENGTH = 1.33
 UNIT_PITCH = 1.36
+LADDER_ROWS = ("a", "b", "c", "d")
 LADDER_COLUMNS = "3323323132332330" "2332332313233233"
 MIXED_COLUMN = 15
 LADDER_TOP_PAD = -58.85
 ROW_SPLIT = 0.8
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
+
+# Rows B to D keep 0.2 um between their poly heads (Gat.b), and the Metal1
+# pads of each joint are drawn as one.
+HEAD_GAP = 0.2
 
 # chains in series order, each from its first head's side
 CHAINS = {
@@ -297,11 +303,13 @@ def ladder_geometry():
     g = {"x": x}
     g["a"] = LADDER_TOP_PAD - 0.41 - UNIT_LENGTH
     g["b"] = g["a"] - UNIT_LENGTH - 0.82 - ROW_SPLIT
+    g["c"] = g["b"] - UNIT_LENGTH - 0.86 - HEAD_GAP
+    g["d"] = g["c"] - UNIT_LENGTH - 0.86 - HEAD_GAP
+    g["joints"] = [(g[lower] + UNIT_LENGTH + 0.15, g[upper] - 0.15)
+                   for upper, lower in zip(LADDER_ROWS, LADDER_ROWS[1:])]
     g["pads"] = {
         "top": (g["a"] + UNIT_LENGTH + 0.15, g["a"] + UNIT_LENGTH + 0.41),
-        "a_low": (g["a"] - 0.41, g["a"] - 0.15),
-        "b_high": (g["b"] + UNIT_LENGTH + 0.15, g["b"] + UNIT_LENGTH + 0.41),
-        "bottom": (g["b"] - 0.41, g["b"] - 0.15),
+        "bottom": (g["d"] - 0.41, g["d"] - 0.15),
     }
     g["middle_track"] = (g["a"] - 0.41 - ROW_SPLIT / 2 - TRACK_WIDTH / 2,
                          g["a"] - 0.41 - ROW_SPLIT / 2 + TRACK_WIDTH / 2)
@@ -358,15 +366,16 @@ def draw_ladder(canvas, devices):
     x = g["x"]
     counts = {"1": 0, "2": 0, "3": 0}
     for index, kind in enumerate(LADDER_COLUMNS):
-        for row in ("a", "b"):
+        for row in LADDER_ROWS:
             canvas.place(unit, x[index] - 0.5, g[row])
         if index != MIXED_COLUMN:
-            counts[kind] += 2
+            counts[kind] += len(LADDER_ROWS)
 
-        # middle joint of every column: the double unit's link, or TAPL in the mixed column
-        canvas.rect(METAL1, x[index] - 0.15, g["pads"]["b_high"][0], x[index] + 0.15, g["pads"]["a_low"][1])
+        # joints between the rows; the first is TAPL in the mixed column
+        for low, high in g["joints"]:
+            canvas.rect(METAL1, x[index] - 0.15, low, x[index] + 0.15, high)
     counts["2"] += 1
-    counts["3"] += 1
+    counts["3"] += len(LADDER_ROWS) - 1
     print(f"  units per resistor (top, middle, bottom): {counts['1']}, {counts['2']}, {counts['3']}")
 
     def riser(column, side, span):
