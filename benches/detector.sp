@@ -36,10 +36,7 @@ cfilt diffs 0 1p
 
 .control
 set num_threads=1
-* Use KLU. Magic leaves every rhigh body of the extracted ladder as a node of
-* its own, and with 131 of them a corner ran for over 14 CPU minutes on the
-* default solver against about one on KLU, with the same results.
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4
 
 * rest point
 op
