@@ -44,11 +44,14 @@ layout: $(LAYOUTS:%=layout-%)
 layout-%:
 	$(PYTHON) layout/sentank_$*.py
 
-# core netlist that every bench simulates: Magic's extraction through signoff,
-# with the fingers of each device merged back into one
-extract: layout-core
-	signoff extract layout/magic.toml sentank_core
+# core and detector netlists that every bench simulates: Magic's extraction
+# through signoff, with the fingers of each device merged back into one, and
+# the detector's resistor bodies folded into their resistors
+extract: layout-core layout-detector
+	signoff extract layout/magic.toml sentank_core sentank_detector
 	$(PYTHON) -m sentank.extraction build/extracted/sentank_core.spice build/core/sentank_core.spice
+	$(PYTHON) -m sentank.extraction build/extracted/sentank_detector.spice \
+		build/detector/sentank_detector.spice --fold-floating
 
 # pictures of the layouts for the documents
 layout-plot: layout

@@ -1,4 +1,4 @@
-"""Parallel-finger merge of the extracted core."""
+"""Parallel-finger merge and floating-net removal of an extracted cell."""
 
 import argparse
 import re
@@ -111,27 +111,118 @@ def merge(text):
     return "\n".join(out) + "\n", (read, len(order), dropped)
 
 
+def fold_floating(text):
+    """Fold each net that only capacitors reach into the resistor it belongs to.
+
+    Magic writes each resistor body as a net of its own, joined to the rest
+    only through its capacitance, and signoff ties each such net to ground
+    through 1e15 Ohm. With hundreds of them the default solver's matrix fills
+    in and a run factorises many times slower. A body couples to both heads
+    of its own resistor, so the subcircuit instance whose first two nodes
+    couple to the net most is taken as its resistor, and each of the net's
+    capacitors is split in halves onto those two nodes. A net with no such
+    instance is dropped with its capacitors. Returns the new text, the count
+    of nets folded, the count dropped and the capacitance dropped in farads.
+    """
+    lines = text.splitlines()
+    ports, used, capacitors, instances = set(), set(), {}, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports.update(words[2:])
+        elif head.startswith("c"):
+            if len(words) < 4:
+                raise ExtractionError(f"unreadable capacitor: {line.strip()!r}")
+            capacitors[words[0]] = (words[1], words[2], value(words[3]))
+        elif head.startswith("rfloat"):
+            continue
+        elif head[0] in "xrmdqlv":
+            nodes = [word for word in words[1:] if "=" not in word]
+            used.update(nodes)
+            if head[0] == "x" and len(nodes) >= 3:
+                instances.append(nodes[:2])
+    floating = {node for a, b, _ in capacitors.values() for node in (a, b)} - used - ports - {"0"}
+
+    # find each floating net's resistor by its coupling to both heads
+    coupling = {net: {} for net in floating}
+    for a, b, farads in capacitors.values():
+        for net, other in ((a, b), (b, a)):
+            if net in floating:
+                coupling[net][other] = coupling[net].get(other, 0.0) + farads
+    heads = {}
+    for net in floating:
+        candidates = [(coupling[net][first] + coupling[net][second], first, second)
+                      for first, second in instances
+                      if first != second and first in coupling[net] and second in coupling[net]]
+        if candidates:
+            heads[net] = max(candidates)[1:]
+
+    # split every capacitor of a folded net onto its resistor's heads
+    kept, added, dropped = [], [], 0.0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("rfloat") and len(words) > 1 and words[1] in floating:
+            continue
+        if not words or words[0] not in capacitors:
+            kept.append(line)
+            continue
+        a, b, farads = capacitors[words[0]]
+        ends_a = heads.get(a, (a,)) if a in floating else (a,)
+        ends_b = heads.get(b, (b,)) if b in floating else (b,)
+        if (a in floating and a not in heads) or (b in floating and b not in heads):
+            dropped += farads
+            continue
+        if a not in floating and b not in floating:
+            kept.append(line)
+            continue
+        share = farads / (len(ends_a) * len(ends_b))
+        for end_a in ends_a:
+            for end_b in ends_b:
+                if end_a != end_b:
+                    added.append(f"Cfold{len(added)} {end_a} {end_b} {share:.6g}")
+    ends = max(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
+    kept[ends:ends] = added
+    return "\n".join(kept) + "\n", len(heads), len(floating) - len(heads), dropped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sentank.extraction",
                                      description="merge parallel MOS fingers of an extracted netlist")
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--fold-floating", action="store_true",
+                        help="also fold nets that only capacitors reach, such as resistor bodies,"
+                             " into their resistors")
     args = parser.parse_args(argv)
     source = Path(args.source)
     try:
         if not source.is_file():
             raise ExtractionError(f"{source} does not exist")
         text, (read, written, dropped) = merge(source.read_text())
+        folded = lost = 0
+        farads = 0.0
+        if args.fold_floating:
+            text, folded, lost, farads = fold_floating(text)
     except ExtractionError as error:
         print(f"extraction: failed: {error}", file=sys.stderr)
         return 1
     target = Path(args.target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = (f"* Generated by `python3 -m sentank.extraction {source} {target}` from Magic's\n"
+    flag = " --fold-floating" if args.fold_floating else ""
+    header = (f"* Generated by `python3 -m sentank.extraction {source} {target}{flag}` from Magic's\n"
               f"* extraction: {read} MOS fingers merged into {written} devices, {dropped} shorted"
               f" dummies dropped.\n")
+    if args.fold_floating:
+        header += (f"* {folded} nets that only capacitors reach folded into their resistors,"
+                   f" {lost} dropped with {farads * 1e15:.2f} fF.\n")
     target.write_text(header + text)
     print(f"extraction: {read} MOS fingers, {written} devices written, {dropped} shorted dummies dropped")
+    if args.fold_floating:
+        print(f"extraction: {folded} nets that only capacitors reach folded into their resistors,"
+              f" {lost} dropped with {farads * 1e15:.2f} fF")
     print(f"extraction: wrote {target}")
     return 0
 

@@ -63,3 +63,47 @@ def test_garbled_netlists_fail(bad):
 def test_missing_file_fails(tmp_path, capsys):
     assert extraction.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+FLOATING = """* two ladder units and a body that couples to nothing else
+.subckt ladder TOP MID BOT VSS
+X0 TOP MID VSS rhigh l=1.33u w=1u
+X1 MID BOT VSS rhigh l=1.33u w=1u
+X2 MID BOT VSS sg13_lv_nmos w=1u l=0.13u
+Cw0 BODY0 VSS 2e-16
+Cw1 BODY0 TOP 4e-17
+Cw2 BODY0 MID 4e-17
+Cw3 BODY0 BOT 1e-17
+Cw4 LONE VSS 1e-16
+Cw5 TOP VSS 1e-15
+Rfloat0 BODY0 0 1e15
+Rfloat1 LONE 0 1e15
+.ends ladder
+"""
+
+
+def capacitance(text):
+    total = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            key = tuple(sorted(words[1:3]))
+            total[key] = total.get(key, 0.0) + float(words[3])
+    return total
+
+
+def test_resistor_bodies_fold_into_their_own_resistor():
+    text, folded, dropped, farads = extraction.fold_floating(FLOATING)
+    print(text)
+    assert (folded, dropped) == (1, 1)
+    assert farads == pytest.approx(1e-16)
+    assert "BODY0" not in text and "LONE" not in text and "Rfloat" not in text
+    caps = capacitance(text)
+    # the body's 0.2 fF to VSS is split onto TOP and MID, its resistor's heads
+    assert caps[("TOP", "VSS")] == pytest.approx(1e-15 + 1e-16)
+    assert caps[("MID", "VSS")] == pytest.approx(1e-16)
+    # its coupling to each head becomes half a capacitor between the heads
+    assert caps[("MID", "TOP")] == pytest.approx(4e-17)
+    assert caps[("BOT", "MID")] == pytest.approx(5e-18)
+    assert caps[("BOT", "TOP")] == pytest.approx(5e-18)
+    assert text.rstrip().endswith(".ends ladder")
