@@ -93,6 +93,27 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **f_max below the limit after extraction.** With the straps in the coil model and the extracted core, every bit off gave 3.653 GHz at ss_cold (`signoff sim signoff/sentank.toml tuning --corner ss_cold --samples 0`), under the 3.7 GHz of tuning_high. The fixed capacitor halves shrank from 15.97 to 15.2 um in the schematic and the layout script together (770 to 698 fF), which gave 3.768 GHz at ss_cold and 3.237 GHz with every bit on at ff_hot.
 
 
+**Bank wiring resistance, before and after the repair.** Magic's extraction with resistance (`signoff extract layout/magic_rc.toml sentank_core`, copied to build/rc/sentank_core.spice) was run on the layout before the repair (commit 44646de) and after it (commit dbf8cb6), and the core bench ran once on each at ss_cold with `signoff sim corners/core_rc.toml core --corner ss_cold --samples 0`. The bank_q deck of the same configuration drives the tank nodes with the tail off and reads their C and Q at 3.2 GHz and each bit's resistance from the admittance it adds (`-D netlist=core` runs the capacitance-only netlist).
+
+| netlist | Rp every bit off (Ohm) | Rp every bit on (Ohm) | amplitude every bit on (V) | Q at the tank nodes, every bit on | bit 0 (Ohm) | CPU |
+|---|---|---|---|---|---|---|
+| RC, before | 384.96 | 205.16 | 0.388 | 21.5 | 124.0 | 16 min |
+| RC, after | 395.65 | 257.67 | 0.478 | 45.6 | 56.6 | 12 min |
+| capacitance only, after | 414.45 | 282.66 | 0.554 | 79.3 | 33.4 | 38 s |
+
+The tank-node Q counts the pair's and the fixed capacitor's wiring as well as the bank's. Read by nodal analysis between the two bottom plates of each unit, Magic's wiring fell from 23 to 34 Ohm a side to 7.8 to 12.1 Ohm a unit, both sides together. Adding Metal2 and Metal3 beside the Metal4 tracks changed none of these values by 0.01 Ohm, so Magic takes each track as one layer, and the hand calculation in the layout notes (about 54 for the bank's Q at 3.2 GHz and ss_cold) is the better figure for the drawn tracks.
+
+**Wide tracks load the switch nodes.** The repaired tracks (1.2 um, doubled on Metal3 and at first also on Metal2) raised the capacitance at the tank nodes with every bit off from 1135.5 to 1208.7 fF at ss_cold (bank_q deck, capacitance-only netlists of commit 44646de and of commit 8e171d8), because each switch node now couples about 7 fF to the other node of its unit and 10 fF to VSS against 5 and 3.6 before. tuning_high read 3.667 GHz at ss_cold (`signoff sim signoff/sentank.toml tuning --corner ss_cold --samples 0`). The Metal2 doubling, which cost 3.9 fF and which Magic does not credit, was removed, and the fixed capacitor halves shrank from 7.6 by 30.4 to 7.6 by 28.5 um, which gave 3.745 GHz at ss_cold and 3.264 GHz with every bit on at ff_hot, both about 1.1% inside their limits against 2% before.
+
+**A control row coupled to one tank node.** After the lines were mirrored, BANKB3 still coupled 364 aF to OUTN and 318 aF to OUTP in the extracted core. Extractions of copies of the layout with parts removed placed the difference at its row in the lowest band, which saw the pair's top drain bus, OUTN on Metal3, the row's own layer. The tie row above the pair is now raised to Metal3 across the buses, and BANKB3 couples 0.4% more to one side. benches/coupling.py prints every line's figure after the core bench, and row control_coupling holds the worst at 10%.
+
+**Tail current in the tie ring.** The DAC's sources returned through two 0.5 um Metal1 lines and the 0.84 um tie ring to one VSS label, at about five times the kit's current density. They now rise through stacked vias to a Metal5 return plate that ends in a 12 um Metal5 VSS pin, and the pair and the DAC each have a guard ring of their own. The two VSS pieces are not joined in the cell, so every configuration names VSS as joined by the level above. The Metal5 plate first failed the slit rule over 30 um, and is drawn in two halves joined below. Metal2 to Metal4 landing pads under the kit's minimum area and a ptap's Metal1 too close to a source strip were met and repaired on the way.
+
+**Detector trip after extraction.** The extracted detector tripped about 14 mV above its schematic at every corner (0.604 against 0.589 V at tt), because each follower gate carries about 9 fF of wiring, 5 fF of it the coupling capacitor's Metal5 bottom plate, which takes 2.7% off the 300 fF coupling. The ladder is now 128 units of 1.33 um (8, 37 and 83), one 128th less gap, chosen from a sweep with 9 fF added to each gate and confirmed on the extracted detector (0.5895 V at tt). The schematic alone now trips about 14 mV low, and the netlist comment says so.
+
+**Resistor bodies slow the solver.** Magic writes each rhigh body as a net reached only by capacitors, and signoff ties each to ground through 1e15 Ohm. The detector's ladder has 131 of them, and the core bench at ss_cold (`signoff sim signoff/sentank.toml core --corner ss_cold --samples 0`) took 8.4 CPU minutes with that detector against 1.2 with the bodies folded and 0.6 with the detector's schematic. `make extract` now folds each such net into the resistor whose two heads it couples to, splitting its capacitors onto them (sentank/extraction.py, `--fold-floating`). In the detector bench at tt the folded netlist reads the detector's trip level within 0.44 mV of the unfolded one run on KLU (0.38524 against 0.38480 V), and dropping the bodies instead moved it by 1.4 mV. The core's 30 bank resistor bodies are left as Magic writes them.
+
+
 ## Model
 
 **Bank steps above the drawn core's.** With every dC taken from the bank alone, the model read low against the extracted core by 1.83% at capacitor code 15 at tt, 1.53% at ss_cold and 1.90% at ff_hot, and by 0.53% against the schematic core at tt (`signoff sim signoff/sentank.toml model --corner tt --schematic`). At 3.87 GHz an AC run of the extracted core with the tail off gave 630.8 fF from every bit off to every bit on, where the bank alone gave 678.0 fF. The extraction puts about 5 fF between the two switch nodes of each unit, which raises its off capacitance, and the bank schematic with 5 fF added across every switch gave 628.4 fF. The bench now scales the bank's own steps by the ratio of the two runs (0.925 to 0.935 over the corners), and the error fell to 0.27 to 0.55%. Every bit is on in both runs, so bits crossed inside the core leave the model unchanged. With CAP[2] and CAP[3] crossed in the core's schematic and layout of a patched copy, the bench read 6.11% at tt, 6.37% at ss_cold and 5.75% at ff_hot.
