@@ -192,8 +192,8 @@ The release that met every row of the specification was read again, with
 runs: the layout was re-extracted with resistance and the core bench run on
 it, the phase-noise bench was rerun at ff_hot, the core was run at four tail
 codes and with IREF stepped, and ``.noise`` was run device by device on the
-pair and the tail. P1 to P4 are closed below. P5 to P8 concern the layout and
-are left to the repair of the core's layout that follows, P9 to the
+pair and the tail. P1 to P4 are closed below, and P5 to P8, which concern the
+layout, by the repair of the core's layout. P9 is left to the
 impulse-sensitivity method and the model's refit after it, and P10 and P11 to
 the frequency readout and power-down work after that; until then each is open
 and says so here.
@@ -268,29 +268,46 @@ and says so here.
        and narrow Metal4 feeds, 23 to 34 Ohm; on Magic's RC extraction Rp
        with every bit on fell from 277.3 to 208.5 Ohm at ss_cold.
      - high
-     - Open: via arrays and short, wide feeds, with an RC record before and
-       after, in the repair of the core's layout.
-     - not covered yet; sign-off extracts capacitance only.
+     - Via arrays at every level of both switch nodes and under every
+       capacitor, switches centred under the straps, and 1.2 um Metal4 tracks
+       doubled on Metal3 outside the switches. By hand the wiring is 5.8 to
+       8.2 Ohm a unit, differential, and the bank's capacitive Q at 3.2 GHz
+       with every bit on about 54 at ss_cold (layout notes). Magic's RC
+       extraction, which takes each track as Metal4 alone, gives 7.8 to 12.1
+       Ohm a unit and Rp with every bit on of 257.7 Ohm against 205.2 before.
+     - the RC record in the design notes ("Bank wiring resistance, before and
+       after the repair"): core bench and bank_q deck of corners/core_rc.toml
+       at ss_cold, run once outside CI on the layouts of commits 44646de and
+       dbf8cb6. Sign-off still extracts capacitance only.
    * - P6
      - The tail's path and return exceed the kit's current densities at 5 mA,
        and the tie ring carries the return.
      - high, reliability
-     - Open: the path sized for code 15, an upper-metal VSS bus and guard
-       rings, in the repair of the core's layout.
-     - not covered yet.
+     - The tail's risers, bar and segment nets are sized for code 15 at
+       ff_hot (5.2 mA), the DAC returns on a Metal5 plate to a 12 um Metal5
+       VSS pin apart from the tie ring, and the pair and the DAC each have a
+       p+ guard ring of their own.
+     - row current_density (rules.current_density_violations, 0, worst ratio
+       0.96 of the kit's figures) in signoff/sentank_core.toml; the narrow,
+       wide, unlabelled, feed and via-count cases of ``tests/test_rules.py``.
    * - P7
      - The bank's control lines run under one tank node, so their coupling
        to OUTP and OUTN differs by up to a factor of two.
      - low to medium
-     - Open: mirrored or centred control lines, in the repair of the core's
-       layout.
-     - not covered yet.
+     - Each control line runs as a mirrored pair joined by rows across the
+       whole cell under a Metal4 VSS shield, and the tie row above the pair
+       is raised to Metal3 across the drain buses.
+     - row control_coupling (core.coupling_worst_pct, at most 10%, printed for
+       every line by benches/coupling.py after the core bench) in
+       signoff/sentank_core.toml.
    * - P8
      - The kit's DRC deck misses two wide lines that face each other.
      - tool
-     - Open: the pending row kit_deck_wide_facing_lines is to be reworded as a
-       tool row with its case, in the repair of the core's layout.
-     - ``benches/rules.py`` (row wide_metal_spacing) stands in.
+     - The pending row kit_deck_wide_facing_lines is a tool row that names
+       the case, the command and what the deck printed.
+     - tests/cases/kit_deck_case.py writes the case and, with ``--run``,
+       runs the deck on it in deep and flat mode; ``benches/rules.py`` (row
+       wide_metal_spacing) stands in.
    * - P9
      - The model reads 1.30% low in frequency and 11.7% low in amplitude at
        ff_hot and the calibrated tail code 0, because it has no conductance
