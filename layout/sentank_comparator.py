@@ -37,10 +37,17 @@ REGEN_X = 1.54
 RESET_R_X = 2.9
 RESET_Y_X = 4.3
 
+# track changes of the cross lines, either side of the axis, and the inner ends of the
+# reset clock line, just inside the S and R reset gates
+TWIST_X = 0.4
+CLOCK_END_X = 3.3
+
 # standard cells: name, instance, left edge and whether mirrored, in a row flipped so VSS
-# faces the NMOS; the two NORs mirror each other so that S and R reach them alike
-CELLS = [("sg13g2_buf_2", "xck", -4.32, False), ("sg13g2_nor2_1", "xl2", -1.92, False),
-         ("sg13g2_nor2_1", "xl1", 0.0, True), ("sg13g2_buf_1", "xout", 1.92, False)]
+# faces the NMOS; the two NORs mirror each other so that S and R reach them alike, and
+# the buffers stand CELL_GAP off them so that neither CLK nor Q sits beside S or R
+CELL_GAP = 2.4
+CELLS = [("sg13g2_buf_2", "xck", -4.32 - CELL_GAP, False), ("sg13g2_nor2_1", "xl2", -1.92, False),
+         ("sg13g2_nor2_1", "xl1", 0.0, True), ("sg13g2_buf_1", "xout", 1.92 + CELL_GAP, False)]
 CELL_WIDTH = {"sg13g2_buf_2": 2.4, "sg13g2_nor2_1": 1.92, "sg13g2_buf_1": 1.92}
 CELL_HEIGHT = 3.78
 
@@ -61,12 +68,11 @@ def plan():
     g["vss_rail"] = (g["cells_top"] - 0.22, g["cells_top"] + 0.22)
     g["vdd_rail"] = (g["cells_bottom"] - 0.22, g["cells_bottom"] + 0.22)
 
-    # NMOS row, then the S, clock and R lines; the clock line sits between S and R
-    # so that both couple to it alike
+    # NMOS row, then the low cross track, the clock line and the high cross track
     g["nmos"] = g["cells_top"] + 0.72
-    g["s_line"] = (g["nmos"] + 2.3, g["nmos"] + 2.7)
+    g["low_track"] = (g["nmos"] + 2.3, g["nmos"] + 2.7)
     g["clock_line"] = (g["nmos"] + 3.0, g["nmos"] + 3.4)
-    g["r_line"] = (g["nmos"] + 3.7, g["nmos"] + 4.1)
+    g["high_track"] = (g["nmos"] + 3.7, g["nmos"] + 4.1)
     g["nwell_bottom"] = g["nmos"] + 2.7
     g["pmos"] = g["nmos"] + 4.5
 
@@ -238,13 +244,15 @@ def draw_regeneration(canvas, devices, g):
     strips = p_info["strips"]
     nmos, pmos = g["nmos"], g["pmos"]
     pmos_top = pmos + p_info["height"]
+    low, high = g["low_track"], g["high_track"]
     clock_x = []
+    gate_lines = []
 
     # The X and Y stubs both rise to the top of the farther row 1 bus, so that they are equally long.
     bus_top = max(g["x_bus1"][1], g["y_bus1"][1])
 
     # S on the left, R on the right; each side's outer strip is its gate line
-    for side, out_net, bus in ((-1, "S", g["x_bus1"]), (1, "R", g["y_bus1"])):
+    for side, bus in ((-1, g["x_bus1"]), (1, g["y_bus1"])):
         mirrored = side < 0
         x = side * REGEN_X
 
@@ -253,7 +261,7 @@ def draw_regeneration(canvas, devices, g):
                          stubs=(0,), stub_end=pmos_top - nmos, gate_strip=1,
                          gate_end=pmos - 0.2 - nmos)
         drain_x = frame.gx(centre(strips[0]))
-        gate_x = frame.gx(centre(strips[1]))
+        gate_lines.append(frame.gx(centre(strips[1])))
 
         # PMOS flipped, gate bar down onto the gate line, source up to its drain bus
         frame = draw_mos(canvas, devices, "regen_p", x, pmos_top, mirror_x=mirrored, mirror_y=True,
@@ -262,20 +270,17 @@ def draw_regeneration(canvas, devices, g):
         stub(frame, strips, 1, p_info["height"], -(bus_top - pmos_top))
         land(canvas, frame.gx(centre(strips[1])), (METAL3,) + bus)
 
-        # reset of S or R beside it; both drains rise past the clock line to the R line's top,
-        # so that S and R cross it alike
-        line = g["s_line"] if out_net == "S" else g["r_line"]
+        # reset of S or R beside it, drain up to the low track
         frame = draw_mos(canvas, devices, "reset", side * RESET_R_X, nmos, mirror_x=mirrored, bar=(1,),
-                         bar_depth=0.6, stubs=(0,), stub_end=g["r_line"][1] - nmos, gate_strip=1,
+                         bar_depth=0.6, stubs=(0,), stub_end=low[1] - nmos, gate_strip=1,
                          gate_end=g["clock_line"][1] - nmos)
         reset_x = frame.gx(centre(r_info["strips"][0]))
-        land(canvas, reset_x, (METAL3,) + line)
         clock_x.append(frame.gx(centre(r_info["strips"][1])))
 
-        # cross line: own drain to the other side's gate line
-        canvas.rect(METAL3, reset_x + side * 0.2, line[0], -gate_x - side * 0.2, line[1])
-        land(canvas, drain_x, (METAL3,) + line)
-        land(canvas, -gate_x, (METAL3,) + line)
+        # own half of the cross line: reset and drain on the low track, in to the twist
+        canvas.rect(METAL3, reset_x + side * 0.2, low[0], side * (TWIST_X - 0.2), low[1])
+        land(canvas, reset_x, (METAL3,) + low)
+        land(canvas, drain_x, (METAL3,) + low)
 
         # reset of X or Y at the outside, mirrored so its drain faces out and rises to the drain bus
         frame = draw_mos(canvas, devices, "reset", side * (RESET_Y_X + r_info["width"]), nmos,
@@ -284,8 +289,27 @@ def draw_regeneration(canvas, devices, g):
         land(canvas, frame.gx(centre(r_info["strips"][0])), (METAL3,) + bus)
         clock_x.append(frame.gx(centre(r_info["strips"][1])))
 
-    # reset clock line and its gate landings
-    canvas.rect(METAL3, -CLOCK_LINE_X - 0.2, g["clock_line"][0], CLOCK_LINE_X + 0.2, g["clock_line"][1])
+    # Twist the cross lines on the axis. S runs on the low track left of it and on the high
+    # track right of it, and R the mirror, so that S and R pass the NMOS and the PMOS side over
+    # equal lengths. S changes track on Metal2, and R on Metal4 after bridging S.
+    left_gate, right_gate = gate_lines
+    canvas.rect(METAL2, -TWIST_X - 0.2, low[0], -TWIST_X + 0.2, high[1])
+    for y0, y1 in (low, high):
+        canvas.vias(VIA2, -TWIST_X - 0.2, y0, -TWIST_X + 0.2, y1)
+    canvas.rect(METAL3, -TWIST_X - 0.2, high[0], right_gate + 0.2, high[1])
+    land(canvas, right_gate, (METAL3,) + high)
+    bridge = -TWIST_X - 0.85
+    canvas.rect(METAL3, left_gate - 0.2, high[0], bridge + 0.4, high[1])
+    land(canvas, left_gate, (METAL3,) + high)
+    canvas.vias(VIA3, bridge, high[0], bridge + 0.4, high[1])
+    canvas.rect(METAL4, bridge, high[0], TWIST_X + 0.2, high[1])
+    canvas.rect(METAL4, TWIST_X - 0.2, low[0], TWIST_X + 0.2, high[1])
+    canvas.vias(VIA3, TWIST_X - 0.2, low[0], TWIST_X + 0.2, low[1])
+
+    # Stop the reset clock line at the reset gates, so that it runs beside neither cross line.
+    for side in (-1, 1):
+        canvas.rect(METAL3, side * (CLOCK_LINE_X + 0.2), g["clock_line"][0], side * CLOCK_END_X,
+                    g["clock_line"][1])
     for x in clock_x:
         land(canvas, x, (METAL3,) + g["clock_line"])
     print(f"  S and R drain lines {REGEN_X + centre(strips[0]):.2f} um off the axis, "
