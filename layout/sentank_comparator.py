@@ -38,13 +38,13 @@ RESET_R_X = 2.9
 RESET_Y_X = 4.3
 
 # track changes of the cross lines, either side of the axis, and the inner ends of the
-# reset clock line, just inside the S and R reset gates
+# reset clock line at the S and R reset gates
 TWIST_X = 0.4
 CLOCK_END_X = 3.3
 
 # standard cells: name, instance, left edge and whether mirrored, in a row flipped so VSS
-# faces the NMOS; the two NORs mirror each other so that S and R reach them alike, and
-# the buffers stand CELL_GAP off them so that neither CLK nor Q sits beside S or R
+# faces the NMOS; the two NORs mirror each other so that S and R reach them alike, and the
+# two buffers stand CELL_GAP off them so that S and R meet neither buffer's pins
 CELL_GAP = 2.4
 CELLS = [("sg13g2_buf_2", "xck", -4.32 - CELL_GAP, False), ("sg13g2_nor2_1", "xl2", -1.92, False),
          ("sg13g2_nor2_1", "xl1", 0.0, True), ("sg13g2_buf_1", "xout", 1.92 + CELL_GAP, False)]
