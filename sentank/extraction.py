@@ -121,7 +121,8 @@ def fold_floating(text):
     of its own resistor, so the subcircuit instance whose first two nodes
     couple to the net most is taken as its resistor, and each of the net's
     capacitors is split in halves onto those two nodes. A net with no such
-    instance is dropped with its capacitors. Returns the new text, the count
+    instance is dropped with its capacitors. Capacitors between the same two
+    nets are then written as one. Returns the new text, the count
     of nets folded, the count dropped and the capacitance dropped in farads.
     """
     lines = text.splitlines()
@@ -160,8 +161,9 @@ def fold_floating(text):
         if candidates:
             heads[net] = max(candidates)[1:]
 
-    # split every capacitor of a folded net onto its resistor's heads
-    kept, added, dropped = [], [], 0.0
+    # split every capacitor of a folded net onto its resistor's heads, and
+    # write one capacitor for each pair of nets
+    kept, pairs, dropped = [], {}, 0.0
     for line in lines:
         words = line.split()
         if words and words[0].lower().startswith("rfloat") and len(words) > 1 and words[1] in floating:
@@ -170,21 +172,19 @@ def fold_floating(text):
             kept.append(line)
             continue
         a, b, farads = capacitors[words[0]]
-        ends_a = heads.get(a, (a,)) if a in floating else (a,)
-        ends_b = heads.get(b, (b,)) if b in floating else (b,)
         if (a in floating and a not in heads) or (b in floating and b not in heads):
             dropped += farads
             continue
-        if a not in floating and b not in floating:
-            kept.append(line)
-            continue
+        ends_a = heads[a] if a in floating else (a,)
+        ends_b = heads[b] if b in floating else (b,)
         share = farads / (len(ends_a) * len(ends_b))
         for end_a in ends_a:
             for end_b in ends_b:
                 if end_a != end_b:
-                    added.append(f"Cfold{len(added)} {end_a} {end_b} {share:.6g}")
+                    pair = tuple(sorted((end_a, end_b)))
+                    pairs[pair] = pairs.get(pair, 0.0) + share
     ends = max(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
-    kept[ends:ends] = added
+    kept[ends:ends] = [f"Cw{index} {a} {b} {farads:.6g}" for index, ((a, b), farads) in enumerate(pairs.items())]
     return "\n".join(kept) + "\n", len(heads), len(floating) - len(heads), dropped
 
 
