@@ -163,7 +163,7 @@ A new calibration needs EN low for at least two CLK cycles, for example after th
 |---|---|
 | circuits/sentank_pair.spice | NMOS cross-coupled pair, 128 um by 0.13 um a side |
 | circuits/sentank_dac.spice | tail DAC, base segment of 10 units and bits of 1, 2, 4 and 8 units of IUNIT (188 uA at tt) |
-| circuits/sentank_bank.spice | four binary bits of unit cap_cmim pairs (45 fF step) and the fixed tank capacitor as two 15.2 um halves with swapped plates |
+| circuits/sentank_bank.spice | four binary bits of unit cap_cmim pairs (45 fF step) and the fixed tank capacitor as two 7.6 um by 28.5 um halves with swapped plates |
 | circuits/sentank_drivers.spice | kit cells that drive the DAC's segment switches (gated by EN) and the bank's switches and bias lines |
 | circuits/sentank_drivers_gates.spice | the same drivers as XSPICE gates with transistor output stages, for the whole-circuit runs |
 | circuits/sentank_bias.spice | PMOS mirror from IREF, its gate line filtered by 2.2 MOhm and 5.1 pF, feeding the DAC's unit diode and three more beside it (1:9 a diode) and the detector's bleeds |
@@ -183,15 +183,15 @@ The circuits are hand-written SPICE. Device sizes come from the gm/ID tables tha
 
 ## Layout
 
-The core (sentank_core: pair, tail DAC and bank) is drawn by layout/sentank_core.py from the kit's PCells and written with gdstk (`make layout`). It is 128.06 um by 114.56 um (14671 um2), symmetric about the axis between OUTP and OUTN. The bank and the fixed capacitor sit at the coil ports on the top edge, the pair is interdigitated with end dummies and crossed on two mirrored layers, and the 25 DAC units and the unit diode form one common-centroid array in a ring of dummies. The layout notes (layout/README.md) describe the floorplan. The switch drivers, the coil, the bias mirror, the detector and the comparator stay schematic.
+Every analog block is drawn: the core (sentank_core: pair, tail DAC and bank), the peak detector, the comparator and the bias mirror, each by a short script in layout/ from the kit's PCells, written with gdstk (`make layout`). The core is 128.06 um by 140.17 um (17950 um2), symmetric about the axis between OUTP and OUTN. The bank and the fixed capacitor sit at the coil ports on the top edge, the pair is interdigitated with end dummies and crossed on two mirrored layers, and the 25 DAC units and the unit diode form one common-centroid array in a ring of dummies. The pair and the DAC each have a guard ring of their own, and the DAC's current returns on a Metal5 VSS pin apart from the tie ring. The detector's followers and replica share one interdigitated row, the comparator's input pair is common-centroid and its latch mirrored, and the bias mirror's units are one array with the diode at its centroid. The layout notes (layout/README.md) give each floorplan, the bank's series resistance and the tail path's current density. The coil and the switch drivers stay schematic: the coil has no kit model, and the drivers are kit cells.
 
 ![sentank_core layout](doc/sentank_core_layout.png)
 
-The picture is drawn by doc/plot_layout.py (`make layout-plot`).
+The pictures are drawn by doc/plot_layout.py (`make layout-plot`), one a block in doc/.
 
-signoff/sentank_core.toml holds the core's DRC, LVS and capacitance extraction, its Rp row, and the project's own LU.b and wide-metal spacing script (sentank/rules.py, bench rules). Magic writes every finger as a device, so `make extract` merges the fingers of each device back into one (sentank/extraction.py, 377 fingers into 28 devices, 76 shorted dummies dropped) and keeps every parasitic capacitor. Both sign-off configurations name that netlist as the core's extraction, and every bench that instantiates the core simulates it. The design notes record why, and what the two forms give.
+Each drawn block has a configuration of its own, signoff/CELL.toml, with its DRC, LVS, capacitance extraction and one row on the block alone: the core's Rp, control-line coupling and the project's own LU.b, wide-metal spacing and current-density script (sentank/rules.py, bench rules), the detector's settling, the comparator's decision time and the bias's tail noise. Magic writes every finger as a device and every resistor body as a net of its own, so `make extract` merges the fingers of each device back into one (sentank/extraction.py, 377 fingers into 28 devices in the core, 76 shorted dummies dropped) and folds the detector's resistor bodies into their resistors, keeping every parasitic capacitor. The configurations name those netlists as the core's and the detector's extraction, signoff extracts the comparator and the bias itself, and every bench that instantiates a block simulates its extraction. The design notes record why, and what the forms give.
 
-Only capacitance is extracted. The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout notes, "Tank straps"). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
+Only capacitance is extracted in sign-off. The bank's wiring resistance was read once from Magic's extraction with resistance, before and after its repair (design notes). The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout notes, "Tank straps"). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
 
 ## Logic
 

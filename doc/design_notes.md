@@ -114,6 +114,11 @@ The tank-node Q counts the pair's and the fixed capacitor's wiring as well as th
 **Resistor bodies slow the solver.** Magic writes each rhigh body as a net reached only by capacitors, and signoff ties each to ground through 1e15 Ohm. The detector's ladder has 131 of them, and the core bench at ss_cold (`signoff sim signoff/sentank.toml core --corner ss_cold --samples 0`) took 8.4 CPU minutes with that detector against 1.2 with the bodies folded and 0.6 with the detector's schematic. `make extract` now folds each such net into the resistor whose two heads it couples to, splitting its capacitors onto them (sentank/extraction.py, `--fold-floating`). In the detector bench at tt the folded netlist reads the detector's trip level within 0.44 mV of the unfolded one run on KLU (0.38524 against 0.38480 V), and dropping the bodies instead moved it by 1.4 mV. The core's 30 bank resistor bodies are left as Magic writes them.
 
 
+**Comparator offset from unequal loading.** The first drawn comparator read a +2.15 mV offset at tt on its extraction against -0.05 mV on its schematic (slow input ramps across 0.4 V in 0.1 mV steps), because X carried 0.18 fF more wiring than Y and CLK coupled 68 aF to S against 2 aF to R. The comparator resolves in about 0.5 ns, so small unequal kicks reach the latch almost unamplified (about 6 uV an aF on X or S). The X and Y risers and stubs are now of equal length, the S and R cross lines swap tracks on the axis, the reset clock line stops at the reset gates and the buffers stand 2.4 um off the latch, which gave -0.15, -0.05 and -0.25 mV at tt, ss_cold and ff_hot. X still sees 42 aF more of CLKB than Y, from the tail switch's gate; moving the switch away moved a like imbalance onto VSS without lowering the offset. The schematic alone alternates its decisions within about 0.45 mV of its trip, so each decision shifts the next a little; its cause was not looked for.
+
+**Comparator row judged on the schematic.** The comparator's own configuration listed the detector and the bias mirror that drive its bench as cells without a layout, so signoff judged the row on the schematic although the comparator was extracted. They are now bench sources in its `[spice]` include, as the drivers are in the bias configuration.
+
+
 ## Model
 
 **Bank steps above the drawn core's.** With every dC taken from the bank alone, the model read low against the extracted core by 1.83% at capacitor code 15 at tt, 1.53% at ss_cold and 1.90% at ff_hot, and by 0.53% against the schematic core at tt (`signoff sim signoff/sentank.toml model --corner tt --schematic`). At 3.87 GHz an AC run of the extracted core with the tail off gave 630.8 fF from every bit off to every bit on, where the bank alone gave 678.0 fF. The extraction puts about 5 fF between the two switch nodes of each unit, which raises its off capacitance, and the bank schematic with 5 fF added across every switch gave 628.4 fF. The bench now scales the bank's own steps by the ratio of the two runs (0.925 to 0.935 over the corners), and the error fell to 0.27 to 0.55%. Every bit is on in both runs, so bits crossed inside the core leave the model unchanged. With CAP[2] and CAP[3] crossed in the core's schematic and layout of a patched copy, the bench read 6.11% at tt, 6.37% at ss_cold and 5.75% at ff_hot.
