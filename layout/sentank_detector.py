@@ -14,7 +14,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_detector.gds")
 
 # cell outline: the tie ring's outer edge
 EDGE = 26.0
-BOTTOM = -73.4
+BOTTOM = -77.2
 
 # capacitors, with the kit's 0.6 um of Metal5 round each MIM (MIM.c)
 COUPLING_SIDE = 14.1
@@ -53,38 +53,41 @@ RISER_X = {"TAPL": 22.9, "TAPH": -24.1}
 VDD_X = 6.07
 DETECT_X = 8.0
 
-# Ladder of 128 units of 1.33 um: each column is four units in series, in
-# rows A to D. Column 15 holds the middle resistor's last unit (A) and the
-# bottom resistor's first three (B to D), joined at TAPL. Every other column
-# is a quad unit of one resistor, and the pattern is mirrored about the
-# array's centre.
-UNIT_LENGTH = 1.33
+# Ladder of 45 units of 3.98 um: each column is three units in series, in
+# rows A to C. Column 10 holds the bottom resistor's first two units (A and B)
+# over the middle resistor's last (C), joined at TAPL. Every other column is
+# a triple unit of one resistor. The top resistor is the centre column, and
+# the middle and bottom columns are chosen so that their centroids fall on it
+# too. Vertically the mixed column leaves the middle resistor's centroid
+# 0.42 um below the array's and the bottom's 0.19 um above.
+UNIT_LENGTH = 3.98
 UNIT_PITCH = 1.36
-LADDER_ROWS = ("a", "b", "c", "d")
-LADDER_COLUMNS = "3323323132332330" "2332332313233233"
-MIXED_COLUMN = 15
+LADDER_ROWS = ("a", "b", "c")
+LADDER_COLUMNS = "323333212303233"
+MIXED_COLUMN = 10
 LADDER_TOP_PAD = -58.85
 ROW_SPLIT = 0.8
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 
-# Rows B to D keep 0.2 um between their poly heads (Gat.b), and the Metal1
-# pads of each joint are drawn as one.
+# Rows A and B keep 0.2 um between their poly heads (Gat.b), and the Metal1
+# pads of the joint are drawn as one. TAPL runs between rows B and C.
 HEAD_GAP = 0.2
 
-# chains in series order, each from its first head's side
+# chains in series order, each from its first head's side; in the mixed
+# column C is the middle resistor's unit and AB the bottom resistor's pair
 CHAINS = {
-    "top": ("bottom", [7, 24]),
-    "middle": ("bottom", [2, 5, 9, 12, 29, 26, 22, 19, 16, "A15"]),
-    "bottom": ("mid", ["B15", 14, 13, 11, 10, 8, 6, 4, 3, 1, 0, 31, 30, 28, 27, 25, 23, 21, 20, 18, 17]),
+    "top": ("top", [7]),
+    "middle": ("bottom", [1, 6, 8, 12, "C"]),
+    "bottom": ("mid", ["AB", 13, 14, 11, 9, 5, 4, 3, 2, 0]),
 }
+MIXED_SIDES = {"C": {"bottom": "mid", "mid": "bottom"}, "AB": {"mid": "top", "top": "mid"}}
+MIXED_ROWS = {"a": "3", "b": "3", "c": "2"}
 
-# channel tracks, nearest the array first; a jump over more than LONG_JUMP
-# columns takes the chain's long track
-LONG_JUMP = 8
+# channel track of each jumper, nearest the array first
 TRACKS = {
-    "top": {"top": 0, "top long": 0, "middle": 1, "bottom": 2},
-    "bottom": {"middle": 0, "bottom": 1, "bottom long": 2, "middle long": 3, "VREF": 3, "TAPH": 4},
+    "top": {"VREF": 0, (11, 14): 0, (0, 2): 1, (3, 4): 1, (5, 9): 1, (10, 13): 1, (1, 6): 2, (8, 12): 2},
+    "bottom": {"TAPH": 0, (10, 12): 0, (2, 3): 1, (4, 5): 1, (6, 8): 1, (9, 11): 1, (13, 14): 1},
 }
 
 
@@ -302,17 +305,16 @@ def ladder_geometry():
     x = [(index - (columns - 1) / 2) * UNIT_PITCH for index in range(columns)]
     g = {"x": x}
     g["a"] = LADDER_TOP_PAD - 0.41 - UNIT_LENGTH
-    g["b"] = g["a"] - UNIT_LENGTH - 0.82 - ROW_SPLIT
-    g["c"] = g["b"] - UNIT_LENGTH - 0.86 - HEAD_GAP
-    g["d"] = g["c"] - UNIT_LENGTH - 0.86 - HEAD_GAP
+    g["b"] = g["a"] - UNIT_LENGTH - 0.86 - HEAD_GAP
+    g["c"] = g["b"] - UNIT_LENGTH - 0.82 - ROW_SPLIT
     g["joints"] = [(g[lower] + UNIT_LENGTH + 0.15, g[upper] - 0.15)
                    for upper, lower in zip(LADDER_ROWS, LADDER_ROWS[1:])]
     g["pads"] = {
         "top": (g["a"] + UNIT_LENGTH + 0.15, g["a"] + UNIT_LENGTH + 0.41),
-        "bottom": (g["d"] - 0.41, g["d"] - 0.15),
+        "bottom": (g["c"] - 0.41, g["c"] - 0.15),
     }
-    g["middle_track"] = (g["a"] - 0.41 - ROW_SPLIT / 2 - TRACK_WIDTH / 2,
-                         g["a"] - 0.41 - ROW_SPLIT / 2 + TRACK_WIDTH / 2)
+    g["middle_track"] = (g["b"] - 0.41 - ROW_SPLIT / 2 - TRACK_WIDTH / 2,
+                         g["b"] - 0.41 - ROW_SPLIT / 2 + TRACK_WIDTH / 2)
 
     def track(side, number):
         if side == "top":
@@ -339,12 +341,7 @@ def ladder_connections():
     for chain, (side, elements) in CHAINS.items():
         heads = []
         for element in elements:
-            if element == "A15":
-                pair = {"top": "mid", "mid": "top"}
-            elif element == "B15":
-                pair = {"mid": "bottom", "bottom": "mid"}
-            else:
-                pair = {"top": "bottom", "bottom": "top"}
+            pair = MIXED_SIDES.get(element, {"top": "bottom", "bottom": "top"})
             column = MIXED_COLUMN if isinstance(element, str) else element
             if side not in pair:
                 raise SystemExit(f"chain {chain} reaches {element} from its {side} side")
@@ -352,9 +349,10 @@ def ladder_connections():
             side = pair[side]
         for (_, exit_head), (entry_head, _) in zip(heads, heads[1:]):
             (first, side), (second, _) = exit_head, entry_head
-            long = abs(second - first) > LONG_JUMP
-            name = f"{chain} long" if long else chain
-            jumpers.append((side, TRACKS[side][name], sorted((first, second))))
+            span = tuple(sorted((first, second)))
+            if span not in TRACKS[side]:
+                raise SystemExit(f"the {side} jumper {span[0]}-{span[1]} has no track")
+            jumpers.append((side, TRACKS[side][span], span))
         ends[chain] = (heads[0][0], heads[-1][1])
     return jumpers, ends
 
@@ -364,19 +362,26 @@ def draw_ladder(canvas, devices):
     g = ladder_geometry()
     unit = devices.cells["ladder_unit"]
     x = g["x"]
-    counts = {"1": 0, "2": 0, "3": 0}
+    units = {"1": [], "2": [], "3": []}
     for index, kind in enumerate(LADDER_COLUMNS):
         for row in LADDER_ROWS:
             canvas.place(unit, x[index] - 0.5, g[row])
-        if index != MIXED_COLUMN:
-            counts[kind] += len(LADDER_ROWS)
+            owner = MIXED_ROWS[row] if index == MIXED_COLUMN else kind
+            units[owner].append((x[index], g[row] + UNIT_LENGTH / 2))
 
-        # joints between the rows; the first is TAPL in the mixed column
+        # joints between the rows; the second is TAPL in the mixed column
         for low, high in g["joints"]:
             canvas.rect(METAL1, x[index] - 0.15, low, x[index] + 0.15, high)
-    counts["2"] += 1
-    counts["3"] += len(LADDER_ROWS) - 1
-    print(f"  units per resistor (top, middle, bottom): {counts['1']}, {counts['2']}, {counts['3']}")
+
+    # report the counts and each centroid's offset from the centroid of all units
+    everything = [point for points in units.values() for point in points]
+    centre_x = sum(point[0] for point in everything) / len(everything)
+    centre_y = sum(point[1] for point in everything) / len(everything)
+    for name, kind in (("top", "1"), ("middle", "2"), ("bottom", "3")):
+        points = units[kind]
+        offset_x = round(sum(point[0] for point in points) / len(points) - centre_x, 3) + 0.0
+        offset_y = round(sum(point[1] for point in points) / len(points) - centre_y, 3) + 0.0
+        print(f"  {name} resistor: {len(points)} units, centroid offset {offset_x:+.3f} um, {offset_y:+.3f} um")
 
     def riser(column, side, span):
         middle = x[column]
@@ -385,9 +390,12 @@ def draw_ladder(canvas, devices):
         canvas.rect(METAL1, middle - 0.15, low, middle + 0.15, high)
         canvas.rect(VIA1, middle - 0.095, sum(span) / 2 - 0.095, middle + 0.095, sum(span) / 2 + 0.095)
 
-    # jumpers, checked for overlaps on each track
+    # jumpers, checked for overlaps on each track and with the VREF and TAPH runs
     jumpers, ends = ladder_connections()
-    used = {}
+    (vref_column, _), (taph_column, _) = ends["top"]
+    (middle_column, _), _ = ends["middle"]
+    used = {("top", TRACKS["top"]["VREF"]): [(-1, vref_column)],
+            ("bottom", TRACKS["bottom"]["TAPH"]): [(-1, max(taph_column, middle_column))]}
     for side, number, (first, second) in jumpers:
         span = g["track"](side, number)
         for other in used.get((side, number), []):
@@ -407,7 +415,7 @@ def draw_ladder(canvas, devices):
         riser(column, side, span)
         reach = -EDGE + 0.5 if net == "VREF" else RISER_X["TAPH"] - 0.33
         canvas.rect(METAL2, reach, span[0], x[column] + 0.15, span[1])
-    vref = g["track"]("bottom", TRACKS["bottom"]["VREF"])
+    vref = g["track"]("top", TRACKS["top"]["VREF"])
     canvas.label(METAL2, "VREF", -EDGE + 0.8, sum(vref) / 2)
     taph = g["track"]("bottom", TRACKS["bottom"]["TAPH"])
     riser_x = RISER_X["TAPH"]
