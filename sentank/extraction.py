@@ -7,6 +7,7 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -118,11 +119,13 @@ def fold_floating(text):
     only through its capacitance, and signoff ties each such net to ground
     through 1e15 Ohm. With hundreds of them the default solver's matrix fills
     in and a run factorises many times slower. A body couples to both heads
-    of its own resistor, so the subcircuit instance whose first two nodes
-    couple to the net most is taken as its resistor, and each of the net's
-    capacitors is split in halves onto those two nodes. A net with no such
-    instance is dropped with its capacitors. Capacitors between the same two
-    nets are then written as one. Returns the new text, the count
+    of its own resistor, so the resistor whose two heads couple to the net
+    most is taken as its own. Other instances are left out, because a MIM
+    with a plate on VSS would outscore the body's resistor through the body's
+    capacitance to the substrate. Each of the net's capacitors is split in
+    halves onto its resistor's heads, a net with no such resistor is dropped
+    with its capacitors, and capacitors between the same two nets are then
+    written as one. Returns the new text, the count
     of nets folded, the count dropped and the capacitance dropped in farads.
     """
     lines = text.splitlines()
@@ -143,7 +146,7 @@ def fold_floating(text):
         elif head[0] in "xrmdqlv":
             nodes = [word for word in words[1:] if "=" not in word]
             used.update(nodes)
-            if head[0] == "x" and len(nodes) >= 3:
+            if head[0] == "x" and len(nodes) >= 3 and nodes[-1].lower() in RESISTOR_MODELS:
                 instances.append(nodes[:2])
     floating = {node for a, b, _ in capacitors.values() for node in (a, b)} - used - ports - {"0"}
 

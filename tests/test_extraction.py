@@ -70,6 +70,7 @@ FLOATING = """* two ladder units and a body that couples to nothing else
 X0 TOP MID VSS rhigh l=1.33u w=1u
 X1 MID BOT VSS rhigh l=1.33u w=1u
 X2 MID BOT VSS sg13_lv_nmos w=1u l=0.13u
+X3 TOP VSS cap_cmim w=5u l=5u
 Cw0 BODY0 VSS 2e-16
 Cw1 BODY0 TOP 4e-17
 Cw2 BODY0 MID 4e-17
@@ -99,7 +100,8 @@ def test_resistor_bodies_fold_into_their_own_resistor():
     assert farads == pytest.approx(1e-16)
     assert "BODY0" not in text and "LONE" not in text and "Rfloat" not in text
     caps = capacitance(text)
-    # the body's 0.2 fF to VSS is split onto TOP and MID, its resistor's heads
+    # the body's 0.2 fF to VSS is split onto TOP and MID, its resistor's heads,
+    # and not onto the capacitor from TOP to VSS, which it couples to more
     assert caps[("TOP", "VSS")] == pytest.approx(1e-15 + 1e-16)
     assert caps[("MID", "VSS")] == pytest.approx(1e-16)
     # its coupling to each head becomes half a capacitor between the heads
