@@ -1,10 +1,10 @@
-# Sentank core layout
+# Sentank layouts
 
-The core (pair, tail DAC and capacitor bank) is drawn by `layout/sentank_core.py` from the kit's PCells and written with gdstk to build/layout/sentank_core.gds. You build it with `make layout`, check it with `signoff run signoff/sentank_core.toml`, and draw its picture with `make layout-plot`.
+Four blocks are drawn, each by a short script in layout/ from the kit's PCells, written with gdstk to build/layout/CELL.gds: the core (layout/sentank_core.py: pair, tail DAC and capacitor bank), the peak detector, the comparator and the bias mirror. The scripts share the PCell loading, the via arrays and the MOS strip drawing in layout/kit.py. You build them with `make layout`, check each with `signoff run signoff/CELL.toml`, and draw their pictures with `make layout-plot`. `make extract` writes the core's and the detector's netlists that every bench simulates, and signoff extracts the comparator and the bias itself.
 
 ![sentank_core layout](../doc/sentank_core_layout.png)
 
-## Floorplan
+## Core floorplan
 
 The cell is 128.06 um by 140.17 um and symmetric about the vertical axis, with OUTP on the left and OUTN on the right. The coil ports land on the top edge on two TopMetal1 straps, whose geometry is read from sentank/straps.py. The straps run down to the pair's drain buses.
 
@@ -62,3 +62,21 @@ Only capacitance is extracted, so the straps' resistance and inductance are esti
 The loop adds 3% to the coil's differential 1.446 nH, which lowers the frequency by about 1.5%, so the straps must stay in the coil model's Greenhouse sum. Their 0.19 Ohm, with a Q of 5 at 3.5 GHz, adds to the coil's 3.2 Ohm series loss at Q = 10 and lowers the tank Q from 10 to about 9.7. Because the bank and the fixed capacitor tap the straps near the ports, most of the capacitive current flows through only part of the strap, so these figures are an upper bound.
 
 The straps are longer than the 30 um first planned, because the fixed capacitor and the bank's switches sit between them to keep both tank nodes' wiring mirrored. That also sets the spacing to 23 um, which leaves room for the fixed capacitor halves at 9.31 um by 34.9 um under the planted fault.
+
+## Peak detector
+
+The detector (52.06 um by 77.26 um) lies inside a substrate tie ring that carries VSS, with OUTP, VDD and OUTN on TopMetal1 at the top edge. The three 14.1 um coupling capacitors stand in a row under the ports, OUTP's and OUTN's mirrored about the vertical axis and the replica's, tied to VDD, between them, and the three gate bias resistors lie under their bottom plates. Below them the two followers and the replica share one row of six fingers with their gates interleaved P N R R N P, so that all three have one centroid, and the bleed mirror's diode and two bleeds form a second row over a tie row, both rows with a shorted dummy at each end. The 18.2 um VDET and VTH hold capacitors sit side by side under the tie row, and TAPH and TAPL climb past them on Metal4 risers at the cell's sides. At the bottom the threshold ladder is 15 columns of three 3.98 um rhigh units in series (3, 13 and 29 units for the three resistors). The top resistor fills the centre column and the other two resistors' columns are interleaved round it, so that every centroid lies on that column; vertically the middle and bottom resistors' centroids sit 0.42 and 0.19 um off the array's, as near as the counts allow with unbroken columns.
+
+![sentank_detector layout](../doc/sentank_detector_layout.png)
+
+## Comparator
+
+The comparator (18.06 um by 43.76 um) is mirrored about its vertical axis, with X, S and the INN riser on the left and Y, R and the INP riser on the right. The tail switch sits at the top under the NWell tie row, and the input pair fills the middle. Below the pair come the cross-coupled PMOS and NMOS with their four reset switches, then the NOR latch with the clock and output buffers, and CLK and OUT are labelled at the bottom edge. The pair is two rows of four 4 um units in common centroid (ABBA above BAAB) with a shorted dummy at each row end. Its drain and gate buses are stacked in opposite order in the two rows, so that X and Y, and INN and INP, run equal lengths past the same neighbours. The S and R cross lines swap tracks on the axis, the reset clock line stops at the reset gates, and the buffers stand 2.4 um off the NOR pair, so that S and R are loaded alike. In the extraction of `signoff run signoff/sentank_comparator.toml` at commit 017a0f5, X and Y carry 12.83 and 12.76 fF of wiring and S and R 6.13 and 6.17 fF, and the extracted comparator's offset is within 0.25 mV of its schematic's at every corner (single runs without mismatch).
+
+![sentank_comparator layout](../doc/sentank_comparator_layout.png)
+
+## Bias mirror
+
+The bias mirror (110.34 um by 74.48 um) holds its 75 PMOS units of 7 um in five rows of 15, with a dummy at each row end, inside an NWell tie ring that also closes round the filter resistor. The diode's two units and the detector feed's one sit in the centre of the middle row, so that the diode, the 72 output units and the detector feed share one centroid. Each row's drains and gates run out on Metal3 tracks to risers at the array's right side, and the IUNIT riser is 1 um wide with four Via2 cuts for its 0.74 mA. The filter's rhigh resistor stands beside the array, and its 58 um MIM fills the right of the cell, its top plate on the gate line and its bottom plate on VDD. The three shared NMOS unit diodes sit below the MIM, between two dummies in a p+ ring of their own.
+
+![sentank_bias layout](../doc/sentank_bias_layout.png)
