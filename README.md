@@ -20,22 +20,22 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit ef86ca7 with an empty HOME, which ran `signoff run signoff/sentank.toml` and `signoff run signoff/sentank_core.toml` over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). Both configurations ended SIGNOFF PASS, the first with 30 of 30 spec items and 5 of 5 faults, the second with DRC, LVS, extraction, 4 of 4 spec items and the layout fault. The core (pair, tail DAC and bank) is its extracted layout in every bench that instantiates it: startup, tuning, calibrate, pushing, core, model, and the calibration, current-step and tank runs of phase_noise. The `.noise` runs of phase_noise and the dac bench use the pair and DAC schematics. The coil, the bias mirror, the detector and the comparator are transistor schematics, and signoff prints "on the schematic" because of them. The switch drivers are kit cells at transistor level in startup, tuning, core and model, and gates with transistor output stages in calibrate, pushing and the phase-noise calibration (see Benches). The model rows compare the Verilog-A model with the extracted core, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. The worst value is given with its corner. The datasheet gives the same figures as minimum, typical and maximum.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit d380802 with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). Every configuration ended SIGNOFF PASS: the whole circuit with 30 of 30 spec items and its faults, the core with DRC, LVS, extraction, its rows and its faults, and the detector, the comparator and the bias mirror each with DRC, LVS, extraction and its row. Every analog block is its extracted layout in every bench that instantiates it: the core in startup, tuning, calibrate, pushing, core, model and the calibration, current-step and tank runs of phase_noise; the detector and the comparator in startup, tuning, calibrate, pushing, core, model, phase_noise, detector and comparator; and the bias mirror wherever it appears. The `.noise` runs of phase_noise and the dac bench use the pair and DAC schematics with the extracted bias. The coil is its model. The switch drivers are kit cells at transistor level in startup, tuning, core and model, and gates with transistor output stages in calibrate, pushing and the phase-noise calibration (see Benches); signoff prints "on the schematic" for the rows whose benches hold them, because kit cells have no layout in the project. The model rows compare the Verilog-A model with the extracted blocks, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. The worst value is given with its corner. The datasheet gives the same figures as minimum, typical and maximum.
 
 | row | limit | worst | corner | range over corners | bench | source |
 |---|---|---|---|---|---|---|
-| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.607 V | tt | 0.607 to 0.623 V | calibrate | extracted core |
-| cal_amplitude | 0.5 to 0.75 V | 0.577 V | ss_cold | 0.577 to 0.645 V | calibrate | extracted core |
-| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.570 V | ss_cold, sample 2 | 0.570 to 0.668 V | calibrate | extracted core |
-| cal_freeze | at most 500 ns | 365 ns | ss_cold | 355 to 365 ns | calibrate | extracted core |
-| startup | at most 150 ns | 9.8 ns | ss_cold | 5.1 to 9.8 ns | startup | extracted core |
-| tuning_low | at most 3.3 GHz | 3.244 GHz | ff_hot | 2.996 to 3.244 GHz | tuning | extracted core |
-| tuning_high | at least 3.7 GHz | 3.775 GHz | ss_cold | 3.775 to 3.983 GHz | tuning | extracted core |
-| pushing | at most 60 MHz/V | 46.6 MHz/V | ss_cold | 24.2 to 46.6 MHz/V | pushing | extracted core |
-| supply_current | at most 6 mA | 4.03 mA | tt | 3.08 to 4.03 mA | calibrate | extracted core |
-| phase_noise (an estimate, every source counted) | at most -110 dBc/Hz | -115.02 dBc/Hz | ff_hot | -118.10 to -115.02 dBc/Hz | phase_noise | extracted core; pair and DAC schematics in `.noise` |
-| phase_noise_stretch (the same estimate) | at most -114 dBc/Hz | -115.02 dBc/Hz | ff_hot | met by 1.0 dB, gates nothing | phase_noise | extracted core; pair and DAC schematics in `.noise` |
-| model_frequency | at most 1% | 0.512% | ff_hot | 0.139 to 0.512% | model | model against the extracted core |
+| function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.583 V | tt | 0.583 to 0.627 V | calibrate | extracted blocks |
+| cal_amplitude | 0.5 to 0.75 V | 0.567 V | ss_cold | 0.567 to 0.627 V | calibrate | extracted blocks |
+| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.564 V | ss_cold, sample 1 | 0.564 to 0.657 V | calibrate | extracted blocks |
+| cal_freeze | at most 500 ns | 405 ns | ff_hot | 355 to 405 ns | calibrate | extracted blocks |
+| startup | at most 150 ns | 9.4 ns | ss_cold | 4.7 to 9.4 ns | startup | extracted blocks |
+| tuning_low | at most 3.3 GHz | 3.260 GHz | ff_hot | 3.017 to 3.260 GHz | tuning | extracted blocks |
+| tuning_high | at least 3.7 GHz | 3.739 GHz | ss_cold | 3.739 to 3.932 GHz | tuning | extracted blocks |
+| pushing | at most 60 MHz/V | 46.2 MHz/V | ss_cold | 23.6 to 46.2 MHz/V | pushing | extracted blocks |
+| supply_current | at most 6 mA | 3.84 mA | tt | 3.09 to 3.84 mA | calibrate | extracted blocks |
+| phase_noise (an estimate, every source counted) | at most -110 dBc/Hz | -115.37 dBc/Hz | ff_hot | -118.37 to -115.37 dBc/Hz | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
+| phase_noise_stretch (the same estimate) | at most -114 dBc/Hz | -115.37 dBc/Hz | ff_hot | met by 1.4 dB, gates nothing | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
+| model_frequency | at most 1% | 0.567% | ff_hot | 0.269 to 0.567% | model | model against the extracted blocks |
 | logic_bench | 0 failed checks | 0 | tt (no corner) | | logic | logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 | tt (no corner) | | logic | logic in Icarus |
 | flow_setup | at least 0 ns | 9.08 ns | slow Liberty | | flow | routed logic |
@@ -49,15 +49,15 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 - the tail's noise near 2 f0, of which 16/(9 pi^2) reaches the phase through the fundamental and third harmonic of the pair's switching, counting only the share that reaches the pair's sources;
 - the tail's and bias chain's noise at the offset, which reaches the frequency through its dependence on the tail current, K^2 S_I / (2 df^2).
 
-The three white parts are S / (4 C^2 A^2 (2 pi df)^2) for a differential noise current S, with C taken from the coil model's 1.494 nH and f0 (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", the sections on white and cyclostationary sources; Rael and Abidi, "Physical processes of phase noise in differential LC oscillators", the sections on the differential pair and the tail current source). The bench measures K from two runs of the core at the frozen codes with IREF stepped 2.5% either way, and S_I from `.noise` of the chain from IREF through the bias mirror and the DAC to the tail. The bench runs at capacitor code 0, the worst point. Run once at capacitor code 15 at each corner (`signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at commit 1f858cb), it gave -120.20 dBc/Hz at tt, -120.24 at ss_cold and -117.89 at ff_hot, each better than code 0.
+The three white parts are S / (4 C^2 A^2 (2 pi df)^2) for a differential noise current S, with C taken from the coil model's 1.494 nH and f0 (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", the sections on white and cyclostationary sources; Rael and Abidi, "Physical processes of phase noise in differential LC oscillators", the sections on the differential pair and the tail current source). The bench measures K from two runs of the core at the frozen codes with IREF stepped 2.5% either way, and S_I from `.noise` of the chain from IREF through the bias mirror and the DAC to the tail. The bench runs at capacitor code 0, the worst point. Run once at capacitor code 15 at each corner (`signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at commit 1f858cb, before the core's layout repair and with the other blocks as schematics), it gave -120.20 dBc/Hz at tt, -120.24 at ss_cold and -117.89 at ff_hot, each better than code 0.
 
 | corner | frozen tail code | f0 (GHz) | amplitude (V) | tail (mA) | tank | pair | tail near 2 f0 | tail at the offset | total (dBc/Hz) | K (MHz/mA) | tail noise at 1 MHz (pA/sqrt(Hz)) | gamma | C (pF) | tank Rp (Ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 3.9008 | 0.617 | 2.28 | -122.16 | -123.22 | -123.43 | -139.56 | -118.10 | +1.73 | 86.2 | 0.912 | 1.114 | 364.8 |
-| ss_cold | 3 | 3.7837 | 0.606 | 2.23 | -123.20 | -124.43 | -124.15 | -123.87 | -117.87 | +10.52 | 86.1 | 0.895 | 1.184 | 358.7 |
-| ff_hot | 2 | 4.0233 | 0.641 | 2.47 | -121.21 | -122.11 | -122.59 | -119.13 | -115.02 | -16.95 | 92.3 | 0.901 | 1.047 | 367.3 |
+| tt | 2 | 3.8558 | 0.622 | 2.29 | -122.40 | -123.51 | -123.75 | -139.77 | -118.37 | +1.69 | 85.8 | 0.912 | 1.140 | 362.6 |
+| ss_cold | 3 | 3.7468 | 0.610 | 2.23 | -123.40 | -124.68 | -124.45 | -123.96 | -118.08 | +10.46 | 85.7 | 0.895 | 1.208 | 356.6 |
+| ff_hot | 2 | 3.9700 | 0.645 | 2.48 | -121.47 | -122.42 | -122.92 | -119.55 | -115.37 | -16.25 | 91.7 | 0.901 | 1.076 | 365.6 |
 
-The parts are in dBc/Hz at 1 MHz and capacitor code 0, and the tail noise is that of the chain from IREF at the frozen tail code. The IREF noise that the IP tolerates is the density at 1 MHz at which IREF's part of the tail noise equals the rest, from the dac bench at tail code 0: 116 pA/sqrt(Hz) at tt, 168 at ss_cold and 73 at ff_hot. The 1 MOhm across IREF in every bench adds 0.13 pA/sqrt(Hz) of its own.
+The parts are in dBc/Hz at 1 MHz and capacitor code 0, and the tail noise is that of the chain from IREF at the frozen tail code. The IREF noise that the IP tolerates is the density at 1 MHz at which IREF's part of the tail noise equals the rest, from the dac bench at tail code 0: 116 pA/sqrt(Hz) at tt, 168 at ss_cold and 73 at ff_hot (run of commit d380802). The 1 MOhm across IREF in every bench adds 0.13 pA/sqrt(Hz) of its own.
 
 K changes sign between corners (positive at ss_cold, negative at ff_hot, near zero at tt), so no corner is taken as the worst in advance. At ss_cold and ff_hot the offset part would be the largest without the bias mirror's filter and the shared unit diodes (design notes, "Phase noise counted whole"): on the unchanged circuit it read -111.30 and -112.50 dBc/Hz, and the whole figure -110.59 and -111.14 dBc/Hz.
 
@@ -65,34 +65,36 @@ The supply current in each state, from the calibrate bench of the same run:
 
 | corner | EN low | during the search, CAP = 15 and 0 | after the search, CAP = 15 and 0 |
 |---|---|---|---|
-| tt | 0.80 mA | 4.04 and 3.77 mA | 4.03 and 3.08 mA |
-| ss_cold | 0.78 mA | 4.02 and 3.51 mA | 4.03 and 3.01 mA |
-| ff_hot | 0.81 mA | 4.26 and 4.02 mA | 4.11 and 3.28 mA |
+| tt | 0.80 mA | 3.99 and 3.77 mA | 3.84 and 3.09 mA |
+| ss_cold | 0.78 mA | 4.03 and 3.46 mA | 4.04 and 2.84 mA |
+| ff_hot | 0.81 mA | 4.27 and 3.89 mA | 3.90 and 3.08 mA |
 
 With EN low the tail is off, and the current is mostly the four unit diodes that the bias mirror feeds (about 0.75 mA), with the detector's bleeds and the ladder. A power-down state is later work (finding P11).
 
-The block benches and the calibration hold rows of the project's own, from the same run. The bank, dac, detector and comparator benches run their blocks' schematics. The core_rp_top row also stands in signoff/sentank_core.toml, on the extracted core.
+The block benches and the calibration hold rows of the project's own, from the same run. The bank bench runs the bank's schematic and the dac bench the DAC's schematic with the extracted bias mirror; the detector and comparator benches run their blocks' extractions. The core_rp_top row also stands in signoff/sentank_core.toml, on the extracted core.
 
 | row | limit | worst | corner | bench | source |
 |---|---|---|---|---|---|
-| cal_high_flag and cal_low_flag, HIGH and LOW after each calibration | 0 | 0 at every corner | | calibrate | extracted core |
-| cal_high_flag_mismatch and cal_low_flag_mismatch | 0 | 0 in every sample | | calibrate | extracted core |
-| bank_q, lowest bank Q at 3.1 GHz | at least 40 | 77.6 | ss_cold | bank | schematic bank |
-| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.145% | ff_hot | dac | schematic DAC and bias |
-| dac_tail_noise, tail noise at 1 MHz from IREF through the bias and the DAC at tail code 0 | at most 120 pA/sqrt(Hz) | 78.1 pA/sqrt(Hz) | ff_hot | dac | schematic DAC and bias |
-| detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.6 ns | ss_cold | detector | schematic |
-| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.6075 V | ff_hot | comparator | schematic |
-| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.54 ns | ss_cold | comparator | schematic |
-| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 412 Ohm | ss_cold | core | extracted core |
-| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 226 Ohm | 277 Ohm | ss_cold | core | extracted core |
-| lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 14.45 um) | | rules | layout |
+| cal_high_flag and cal_low_flag, HIGH and LOW after each calibration | 0 | 0 at every corner | | calibrate | extracted blocks |
+| cal_high_flag_mismatch and cal_low_flag_mismatch | 0 | 0 in every sample | | calibrate | extracted blocks |
+| bank_q, lowest bank Q at 3.1 GHz | at least 40 | 75.5 | ss_cold | bank | schematic bank |
+| dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.143% | ff_hot | dac | schematic DAC, extracted bias |
+| dac_tail_noise, tail noise at 1 MHz from IREF through the bias and the DAC at tail code 0 | at most 120 pA/sqrt(Hz) | 77.6 pA/sqrt(Hz) | ff_hot | dac | schematic DAC, extracted bias |
+| detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.5 ns | ss_cold | detector | extracted detector |
+| comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.6075 V | ff_hot | comparator | extracted detector and comparator |
+| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.65 ns | ss_cold | comparator | extracted detector and comparator |
+| core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 414 Ohm | ss_cold | core | extracted blocks |
+| core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 226 Ohm | 282 Ohm | ss_cold | core | extracted blocks |
+| lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 13.84 um) | | rules | layout |
+| current_density, tail-path nets short of the kit's current densities at code 15 (signoff/sentank_core.toml) | 0 | 0 (worst 0.96 of the limit) | | rules | layout |
+| control_coupling, largest OUTP to OUTN difference of a bank control line's coupling (signoff/sentank_core.toml) | at most 10% | 8.13% (BANK1) | | core | extracted core |
 | wide_metal_spacing (signoff/sentank_core.toml) | 0 | 0 | | rules | layout |
-| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 1.68% (model -499.6 ppm, transistors -508.1 ppm at 0.1%) | tt | model | model against the extracted core |
-| amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 20.2% | ss_cold | model | model against the extracted core |
+| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 1.61% (model -499.6 ppm, transistors -507.7 ppm at 0.1%) | tt | model | model against the extracted blocks |
+| amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 19.1% | ss_cold | model | model against the extracted blocks |
 
-The dac bench also gives the bias's power-up time, IUNIT within 1% of its final value after the supply and IREF rise together over 1 us: 121 us at tt, 183 us at ss_cold and 72 us at ff_hot. Hold EN low for at least 200 us after power-up.
+The dac bench also gives the bias's power-up time, IUNIT within 1% of its final value after the supply and IREF rise together over 1 us: 122 us at tt, 184 us at ss_cold and 73 us at ff_hot. Hold EN low for at least 200 us after power-up.
 
-The same run passed DRC, LVS and extraction of the core, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.284 to 3.506 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.78 to 6.47%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted fails dac_tail_noise (203 to 239 pA/sqrt(Hz)).
+The same run passed DRC, LVS and extraction of every drawn block, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.285 to 3.494 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.32 to 5.93%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted, in its schematic and its layout, fails dac_tail_noise (203 to 238 pA/sqrt(Hz)).
 
 The block benches, startup, tuning and core were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings` on commit 7e8b5ee, extracted core). Every row was met there. The crossed-corner record (doc/crossings.md) gives the figures.
 
@@ -102,10 +104,10 @@ Each bench is a plain ngspice deck in benches/, except phase_noise, model, logic
 
 | bench | what it runs | figures | CPU |
 |---|---|---|---|
-| startup | coil, core, bias, detector and comparator at tail code 1000, EN edge at capacitor codes 0 and 15 | t90_ns | 160 s (ss_cold) |
+| startup | at most 150 ns | 9.4 ns | ss_cold | 4.7 to 9.4 ns | startup | extracted blocks |
 | tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 85 s (ss_cold) |
 | calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0, at a 20 ps step | freeze_ns, amp_v, idd_ma, low_flag, high_flag, idd_search_ma (each twice), idd_off_ma | 200 s (tt) |
-| pushing | calibration at capacitor code 0, then the supply 50 mV below and above its corner value | mhz_per_v | 262 s (ss_cold) |
+| pushing | at most 60 MHz/V | 46.2 MHz/V | ss_cold | 23.6 to 46.2 MHz/V | pushing | extracted blocks |
 | phase_noise | calibration at capacitor code 0; two runs of the core with IREF stepped 2.5% either way for K; `.noise` of the pair and of the chain from IREF to the tail; the tail's share into the pair; AC of the tank | pn_1mhz_dbc and its four parts, k_mhz_per_ma, tail_noise_pa, gamma, tank_c_pf, tank_rp_ohm | 189 s (ff_hot) |
 | bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | 3 s (tt) |
 | dac | the DAC into the pair, code 1000 to 1100; `.noise` of the chain from IREF to the tail at tail code 0; the bias's power-up over 600 us | settle_err_pct, tail_noise_pa, iref_noise_pa, powerup_us | 15 s (tt) |

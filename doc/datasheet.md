@@ -22,7 +22,7 @@ The IP is built from sg13_lv MOS devices only and runs from 1.2 V (1.08 to 1.32 
  IREF ──── bias mirror (tail DAC and detector currents)
 ```
 
-The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 114.56 um. The coil is a centre-tapped two-turn square spiral on TopMetal2 (1.49 nH differential with the tank straps, Q of 10 over 3.1 to 4.0 GHz), placed above the core's top edge.
+The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 140.17 um, and the detector, the comparator and the bias mirror are drawn cells of their own. The coil is a centre-tapped two-turn square spiral on TopMetal2 (1.49 nH differential with the tank straps, Q of 10 over 3.1 to 4.0 GHz), placed above the core's top edge.
 
 ## Ports
 
@@ -42,32 +42,32 @@ The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 114.56 um. 
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, resistors and capacitors at their best case). Minimum and maximum are taken over the three corners, and typical is tt. The source says which netlist made the figure: the extracted core (pair, DAC and bank drawn and extracted, every other block its transistor schematic), the schematic alone, or the Verilog-A model. The run column names the run, and the runs are listed below the table.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, resistors and capacitors at their best case). Minimum and maximum are taken over the three corners, and typical is tt. The source says which netlist made the figure: the extracted blocks (the core, the detector, the comparator and the bias mirror drawn and extracted, with the coil model and the switch drivers' kit cells at transistor level), a block's schematic alone, or the Verilog-A model. The run column names the run, and the runs are listed below the table.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| frequency, every bit off | CAP = 0, tail code 1000 | 3.775 | 3.877 | 3.983 | GHz | extracted core | A |
-| frequency, every bit on | CAP = 15, tail code 1000 | 2.996 | 3.117 | 3.244 | GHz | extracted core | A |
+| frequency, every bit off | CAP = 0, tail code 1000 | 3.739 | 3.834 | 3.932 | GHz | extracted blocks | A |
+| frequency, every bit on | CAP = 15, tail code 1000 | 3.017 | 3.136 | 3.260 | GHz | extracted blocks | A |
 | frequency step of one capacitor code | CAP = k - 1 to k, any k | 37.7 | 37.9 to 70.6 | 72.5 | MHz | model | B |
-| bead sensitivity | CAP = 0, bead step 0.1% of L | | -508.1 | | ppm | extracted core | A |
-| amplitude after calibration | CAP = 15 and CAP = 0 | 0.577 | 0.607 to 0.623 | 0.645 | V | extracted core | A |
-| amplitude after calibration, mismatch | 6 seeds at each corner | 0.570 | | 0.668 | V | extracted core | A |
-| calibration time, EN to DONE | 20 MHz CLK | 355 | 355 to 365 | 365 | ns | extracted core | A |
-| start-up to 90% amplitude | tail code 1000 | 5.1 | 5.7 to 8.6 | 9.8 | ns | extracted core | A |
-| supply pushing | calibrated code, CAP = 0 | 24.2 | 37.0 | 46.6 | MHz/V | extracted core | A |
-| supply current with EN low | | 0.78 | 0.80 | 0.81 | mA | extracted core | A |
-| supply current during the search | CAP = 15 and CAP = 0 | 3.51 | 3.77 to 4.04 | 4.26 | mA | extracted core | A |
-| supply current after calibration | CAP = 15 and CAP = 0 | 3.01 | 3.08 to 4.03 | 4.11 | mA | extracted core | A |
-| phase noise at 1 MHz, an estimate | CAP = 0, calibrated code, every source counted | -118.10 | -118.10 | -115.02 | dBc/Hz | extracted core, pair and DAC schematics in `.noise` | A |
+| bead sensitivity | CAP = 0, bead step 0.1% of L | | -507.7 | | ppm | extracted blocks | A |
+| amplitude after calibration | CAP = 15 and CAP = 0 | 0.567 | 0.583 to 0.627 | 0.627 | V | extracted blocks | A |
+| amplitude after calibration, mismatch | 6 seeds at each corner | 0.564 | | 0.657 | V | extracted blocks | A |
+| calibration time, EN to DONE | 20 MHz CLK | 355 | 355 to 365 | 405 | ns | extracted blocks | A |
+| start-up to 90% amplitude | tail code 1000 | 4.7 | 5.2 to 8.5 | 9.4 | ns | extracted blocks | A |
+| supply pushing | calibrated code, CAP = 0 | 23.6 | 33.5 | 46.2 | MHz/V | extracted blocks | A |
+| supply current with EN low | | 0.78 | 0.80 | 0.81 | mA | extracted blocks | A |
+| supply current during the search | CAP = 15 and CAP = 0 | 3.46 | 3.77 to 3.99 | 4.27 | mA | extracted blocks | A |
+| supply current after calibration | CAP = 15 and CAP = 0 | 2.84 | 3.09 to 3.84 | 4.04 | mA | extracted blocks | A |
+| phase noise at 1 MHz, an estimate | CAP = 0, calibrated code, every source counted | -118.37 | -118.37 | -115.37 | dBc/Hz | extracted blocks, pair and DAC schematics in `.noise` | A |
 | phase noise at 1 MHz, an estimate | CAP = 15, calibrated code | -120.24 | -120.20 | -117.89 | dBc/Hz | as above | C |
-| tail noise at 1 MHz | CAP = 0, calibrated code, from IREF to the tail | 86.1 | 86.2 | 92.3 | pA/sqrt(Hz) | schematic bias and DAC | A |
-| IREF noise at 1 MHz that doubles the tail noise | tail code 0 | 73 | 116 | 168 | pA/sqrt(Hz) | schematic bias and DAC | A |
-| bias settling from power-up, IUNIT within 1% | supply and IREF up over 1 us | 72 | 121 | 183 | us | schematic bias | A |
-| tank Rp in oscillation, every bit off | tail code 1000 | 373 | 394 | 412 | Ohm | extracted core | A |
-| tank Rp in oscillation, every bit on | tail code 1000 | 277 | 293 | 297 | Ohm | extracted core | A |
-| comparator trip point | differential peak amplitude | 0.580 | 0.594 | 0.608 | V | schematic | A |
-| bank Q at 3.1 GHz | worst code | 77.6 | 99.9 | 104.6 | | schematic | A |
-| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.139 | 0.411 | 0.512 | % | model and extracted core | A |
+| tail noise at 1 MHz | CAP = 0, calibrated code, from IREF to the tail | 85.7 | 85.8 | 91.7 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
+| IREF noise at 1 MHz that doubles the tail noise | tail code 0 | 73 | 116 | 168 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
+| bias settling from power-up, IUNIT within 1% | supply and IREF up over 1 us | 73 | 122 | 184 | us | extracted bias | A |
+| tank Rp in oscillation, every bit off | tail code 1000 | 373 | 395 | 414 | Ohm | extracted blocks | A |
+| tank Rp in oscillation, every bit on | tail code 1000 | 282 | 298 | 300 | Ohm | extracted blocks | A |
+| comparator trip point | differential peak amplitude | 0.573 | 0.594 | 0.608 | V | extracted detector and comparator | A |
+| bank Q at 3.1 GHz | worst code | 75.5 | 97.3 | 99.9 | | schematic | A |
+| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.491 | 0.567 | % | model and extracted blocks | A |
 | logic setup slack | routed, worst of the slow and fast Liberty, 5% derate, 50 ns clock | 9.08 | | | ns | stock flow | A |
 | logic hold slack | as above | 0.12 | | | ns | stock flow | A |
 
@@ -75,25 +75,25 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 
 | corner | tank | pair | tail near 2 f0 | tail at the offset | total | K |
 |---|---|---|---|---|---|---|
-| tt | -122.16 | -123.22 | -123.43 | -139.56 | -118.10 dBc/Hz | +1.73 MHz/mA |
-| ss_cold | -123.20 | -124.43 | -124.15 | -123.87 | -117.87 dBc/Hz | +10.52 MHz/mA |
-| ff_hot | -121.21 | -122.11 | -122.59 | -119.13 | -115.02 dBc/Hz | -16.95 MHz/mA |
+| tt | -122.40 | -123.51 | -123.75 | -139.77 | -118.37 dBc/Hz | +1.69 MHz/mA |
+| ss_cold | -123.40 | -124.68 | -124.45 | -123.96 | -118.08 dBc/Hz | +10.46 MHz/mA |
+| ff_hot | -121.47 | -122.42 | -122.92 | -119.55 | -115.37 dBc/Hz | -16.25 MHz/mA |
 
 The IP draws its tail current from IREF through a filtered mirror, so IREF's own noise at 1 MHz reaches the phase through K. Keep it below 73 pA/sqrt(Hz), the ff_hot figure above, so that the offset part of the phase noise rises by no more than about 3 dB.
 
 The runs are:
 
-- A: `.ci/run` on a clean clone of commit ef86ca7 with an empty HOME, which ran `signoff run signoff/sentank.toml` (SIGNOFF PASS) and `signoff run signoff/sentank_core.toml` (SIGNOFF PASS). The bead row is the model bench's transistor run at tt in it. The calibrate, pushing and phase-noise calibration runs have the switch drivers and the logic's buffers as gates with transistor output stages.
+- A: `.ci/run` on a clean clone of commit d380802 with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror, each ending SIGNOFF PASS. The bead row is the model bench's transistor run at tt in it. The calibrate, pushing and phase-noise calibration runs have the switch drivers and the logic's buffers as gates with transistor output stages.
 - B: `make records` on the sources of commit 7e8b5ee (the model records, doc/records.md), the model with its parameters from the model bench at each corner.
-- C: `signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at each corner on commit 1f858cb, whose circuits are those of run A with the switch drivers at transistor level.
+- C: `signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at each corner on commit 1f858cb, with the core as drawn before its layout repair, the other blocks as schematics and the switch drivers at transistor level.
 
 ## Power-up and bias
 
-Hold EN low while the supply and IREF come up, and for at least 200 us after, so that the bias mirror's filtered gate line settles (183 us at ss_cold, run A). With EN low the IP draws 0.78 to 0.81 mA, most of it in the four unit diodes that the mirror feeds.
+Hold EN low while the supply and IREF come up, and for at least 200 us after, so that the bias mirror's filtered gate line settles (184 us at ss_cold, run A). With EN low the IP draws 0.78 to 0.81 mA, most of it in the four unit diodes that the mirror feeds.
 
 ## Calibration
 
-Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold, so the amplitude is that of code 0 and may lie more than one step above the threshold. LOW tells you that code 15 did not reach it. Neither is raised in normal operation: code 0 lies 57 to 118 mV below the trip point with every capacitor bit off, and code 15 lies 180 mV above it at ss_cold with every bit on, and HIGH and LOW stayed low in every calibration of run A, mismatch samples included. DONE rises 355 to 365 ns after EN in every calibration of run A, depending on where EN rises within the CLK period.
+Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold, so the amplitude is that of code 0 and may lie more than one step above the threshold. LOW tells you that code 15 did not reach it. Neither is raised in normal operation: HIGH and LOW stayed low in every calibration of run A, mismatch samples included. DONE rises 355 to 365 ns after EN, depending on where EN rises within the CLK period, or 405 ns when no trial bit was kept and code 0 was tested, which happened at ff_hot with every capacitor bit off in run A.
 
 Start a new calibration whenever you change CAP, because the tank loss and so the code that holds the amplitude change with it. Hold EN low for at least two CLK cycles between calibrations.
 
@@ -101,19 +101,19 @@ The calibrations of run A froze these codes:
 
 | corner | CAP = 15 | CAP = 0 |
 |---|---|---|
-| tt | 7 (0.607 V) | 2 (0.623 V) |
-| ss_cold | 9 (0.577 V) | 3 (0.612 V) |
-| ff_hot | 6 (0.634 V) | 2 (0.645 V) |
+| tt | 6 (0.583 V) | 2 (0.627 V) |
+| ss_cold | 9 (0.589 V) | 2 (0.567 V) |
+| ff_hot | 5 (0.605 V) | 1 (0.602 V) |
 
 ## Curves
 
 ![Frequency against capacitor code](sentank_tuning.png)
 
-The model follows the extracted core within 0.52% at every compared code (run A). The dotted lines are the 3.3 and 3.7 GHz edges of the band that the bank must cover at every corner.
+The plotted curves are those of run B. In run A the model follows the extracted blocks within 0.57% at every compared code. The dotted lines are the 3.3 and 3.7 GHz edges of the band that the bank must cover at every corner.
 
 ![Amplitude against tail code](sentank_amplitude.png)
 
-The model's amplitude is a guide only. It is fitted at tail code 1000, where it agrees at capacitor code 0, but it reads up to 20.2% high at capacitor code 15 against the extracted core (run A), because the coil's loss grows as the frequency falls and the model's conductance does not follow the frequency. At low tail codes it reads low: at tt and capacitor code 0 its equations give 0.566 V at tail code 2 with the typical fit, where the transistors froze code 2 at 0.623 V (run A). Use the calibrate bench for the calibrated amplitude.
+The model's amplitude is a guide only. It is fitted at tail code 1000, where it agrees at capacitor code 0, but it reads up to 19.1% high at capacitor code 15 against the extracted blocks (run A), because the coil's loss grows as the frequency falls and the model's conductance does not follow the frequency. At low tail codes it reads low, because nothing in it depends on the amplitude. Use the calibrate bench for the calibrated amplitude.
 
 ![Calibration at capacitor code 0](sentank_calibration.png)
 
@@ -137,17 +137,18 @@ Its inputs are the tail and capacitor code bits and the bead step, as voltages, 
 
 ## Area
 
-Only the core is drawn so far, so the IP's area is not known yet. The parts are:
+Every analog block is drawn as a cell of its own. They are not yet placed together with the coil and the logic, so the IP's area is not known yet. The parts are:
 
 | part | area | state |
 |---|---|---|
-| core (pair, tail DAC and bank) | 128.06 um by 114.56 um, 14671 um2 | drawn, DRC and LVS clean |
+| core (pair, tail DAC and bank) | 128.06 um by 140.17 um, 17950 um2 | drawn, DRC and LVS clean |
+| peak detector | 52.06 um by 77.26 um, 4022 um2 | drawn, DRC and LVS clean |
+| comparator | 18.06 um by 43.76 um, 790 um2 | drawn, DRC and LVS clean |
+| bias mirror | 110.34 um by 74.48 um, 8218 um2 | drawn, DRC and LVS clean |
 | coil | 350 um by 350 um outside, 122500 um2, placed above the core's top edge | coil model only |
-| bias mirror | its 58 um by 58 um filter MIM alone is 3364 um2 | schematic |
-| detector | its five MIMs alone are 1259 um2 | schematic |
-| comparator and switch drivers | | schematic |
+| switch drivers | kit cells | not placed |
 | calibration logic | 12312 um2 die at 27% utilisation (stock flow, commit d806e17) | routed by the flow, not placed in the IP |
 
 ## Verification
 
-Every locked row of the specification is held in signoff/sentank.toml, and the core's DRC, LVS and extraction in signoff/sentank_core.toml. The README lists the results and the run time. The following were not run: noise beyond the phase-noise estimate (an impulse-sensitivity check of it is planned), wire resistance and inductance in the drawn core (only capacitance is extracted, and the tank straps are hand estimates), the kit DRC deck's density and antenna rules, and the crossed corners for the pushing and phase-noise benches.
+Every locked row of the specification is held in signoff/sentank.toml, and each drawn block's DRC, LVS, extraction and own row in signoff/CELL.toml. The README lists the results and the run time. The following were not run: noise beyond the phase-noise estimate (an impulse-sensitivity check of it is planned), wire resistance and inductance in sign-off (only capacitance is extracted; the bank's wiring resistance was read once from Magic's extraction with resistance, and the tank straps are hand estimates), the kit DRC deck's density and antenna rules, and the crossed corners for the pushing and phase-noise benches.
