@@ -44,14 +44,18 @@ layout: $(LAYOUTS:%=layout-%)
 layout-%:
 	$(PYTHON) layout/sentank_$*.py
 
-# core and detector netlists that every bench simulates: Magic's extraction
+# netlists of the drawn blocks that every bench simulates: Magic's extraction
 # through signoff, with the fingers of each device merged back into one, and
-# the detector's resistor bodies folded into their resistors
-extract: layout-core layout-detector
-	signoff extract layout/magic.toml sentank_core sentank_detector
+# the resistor bodies folded into their resistors
+extract: $(LAYOUTS:%=layout-%)
+	signoff extract layout/magic.toml $(LAYOUTS:%=sentank_%)
 	$(PYTHON) -m sentank.extraction build/extracted/sentank_core.spice build/core/sentank_core.spice
 	$(PYTHON) -m sentank.extraction build/extracted/sentank_detector.spice \
 		build/detector/sentank_detector.spice --fold-floating
+	$(PYTHON) -m sentank.extraction build/extracted/sentank_comparator.spice \
+		build/comparator/sentank_comparator.spice
+	$(PYTHON) -m sentank.extraction build/extracted/sentank_bias.spice \
+		build/bias/sentank_bias.spice --fold-floating
 
 # pictures of the layouts for the documents
 layout-plot: layout
