@@ -191,7 +191,7 @@ Every analog block is drawn: the core (sentank_core: pair, tail DAC and bank), t
 
 The pictures are drawn by doc/plot_layout.py (`make layout-plot`), one a block in doc/.
 
-Each drawn block has a configuration of its own, signoff/CELL.toml, with its DRC, LVS, capacitance extraction and one row on the block alone: the core's Rp, control-line coupling and the project's own LU.b, wide-metal spacing and current-density script (sentank/rules.py, bench rules), the detector's settling, the comparator's decision time and the bias's tail noise. Magic writes every finger as a device and every resistor body as a net of its own, so `make extract` merges the fingers of each device back into one (sentank/extraction.py, 377 fingers into 28 devices in the core, 76 shorted dummies dropped) and folds the detector's resistor bodies into their resistors, keeping every parasitic capacitor. The configurations name those netlists as the core's and the detector's extraction, signoff extracts the comparator and the bias itself, and every bench that instantiates a block simulates its extraction. The design notes record why, and what the forms give.
+Each drawn block has a configuration of its own, signoff/CELL.toml, with its DRC, LVS, capacitance extraction and one row on the block alone: the core's Rp, control-line coupling and the project's own LU.b, wide-metal spacing and current-density script (sentank/rules.py, bench rules), the detector's settling, the comparator's decision time and the bias's tail noise. Magic writes every finger as a device and every resistor body as a net of its own, so `make extract` merges the fingers of each device back into one (sentank/extraction.py: 377 fingers into 28 devices in the core and 95 into 4 in the bias mirror, shorted dummies dropped) and folds the resistor bodies into their resistors, keeping every parasitic capacitor. The configurations name those netlists as each block's extraction, and every bench that instantiates a block simulates it. The design notes record why, and what the forms give.
 
 Only capacitance is extracted in sign-off. The bank's wiring resistance was read once from Magic's extraction with resistance, before and after its repair (design notes). The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout notes, "Tank straps"). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
 

@@ -119,6 +119,9 @@ The tank-node Q counts the pair's and the fixed capacitor's wiring as well as th
 **Comparator row judged on the schematic.** The comparator's own configuration listed the detector and the bias mirror that drive its bench as cells without a layout, so signoff judged the row on the schematic although the comparator was extracted. They are now bench sources in its `[spice]` include, as the drivers are in the bias configuration.
 
 
+**Whole run twice as long with the blocks extracted.** The first whole `.ci/run` with every block extracted (commit d380802) took 12,980 CPU seconds against 6,783 for commit ef86ca7 on the same machine, both alone on it. Magic writes every finger as a device, and the bias mirror's 72 output units, its diode and its dummies came to 95 MOS devices in every whole-circuit bench, where the schematic has 4, beside about 165 in a calibrate run whose time is mostly device evaluation. `make extract` now merges the fingers of the comparator and the bias mirror as it does the core's (95 into 4 in the bias mirror, 42 into 27 in the comparator).
+
+
 ## Model
 
 **Bank steps above the drawn core's.** With every dC taken from the bank alone, the model read low against the extracted core by 1.83% at capacitor code 15 at tt, 1.53% at ss_cold and 1.90% at ff_hot, and by 0.53% against the schematic core at tt (`signoff sim signoff/sentank.toml model --corner tt --schematic`). At 3.87 GHz an AC run of the extracted core with the tail off gave 630.8 fF from every bit off to every bit on, where the bank alone gave 678.0 fF. The extraction puts about 5 fF between the two switch nodes of each unit, which raises its off capacitance, and the bank schematic with 5 fF added across every switch gave 628.4 fF. The bench now scales the bank's own steps by the ratio of the two runs (0.925 to 0.935 over the corners), and the error fell to 0.27 to 0.55%. Every bit is on in both runs, so bits crossed inside the core leave the model unchanged. With CAP[2] and CAP[3] crossed in the core's schematic and layout of a patched copy, the bench read 6.11% at tt, 6.37% at ss_cold and 5.75% at ff_hot.

@@ -1,6 +1,6 @@
 # Sentank layouts
 
-Four blocks are drawn, each by a short script in layout/ from the kit's PCells, written with gdstk to build/layout/CELL.gds: the core (layout/sentank_core.py: pair, tail DAC and capacitor bank), the peak detector, the comparator and the bias mirror. The scripts share the PCell loading, the via arrays and the MOS strip drawing in layout/kit.py. You build them with `make layout`, check each with `signoff run signoff/CELL.toml`, and draw their pictures with `make layout-plot`. `make extract` writes the core's and the detector's netlists that every bench simulates, and signoff extracts the comparator and the bias itself.
+Four blocks are drawn, each by a short script in layout/ from the kit's PCells, written with gdstk to build/layout/CELL.gds: the core (layout/sentank_core.py: pair, tail DAC and capacitor bank), the peak detector, the comparator and the bias mirror. The scripts share the PCell loading, the via arrays and the MOS strip drawing in layout/kit.py. You build them with `make layout`, check each with `signoff run signoff/CELL.toml`, and draw their pictures with `make layout-plot`. `make extract` writes the netlists of all four that every bench simulates: Magic's extraction through signoff, with each device's fingers merged and the resistor bodies folded into their resistors.
 
 ![sentank_core layout](../doc/sentank_core_layout.png)
 
