@@ -20,22 +20,22 @@ Sentank is a 3.3 to 3.7 GHz LC oscillator IP for IHP SG13G2 that reads out a wea
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit d380802 with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). Every configuration ended SIGNOFF PASS: the whole circuit with 30 of 30 spec items and its faults, the core with DRC, LVS, extraction, its rows and its faults, and the detector, the comparator and the bias mirror each with DRC, LVS, extraction and its row. Every analog block is its extracted layout in every bench that instantiates it: the core in startup, tuning, calibrate, pushing, core, model and the calibration, current-step and tank runs of phase_noise; the detector and the comparator in startup, tuning, calibrate, pushing, core, model, phase_noise, detector and comparator; and the bias mirror wherever it appears. The `.noise` runs of phase_noise and the dac bench use the pair and DAC schematics with the extracted bias. The coil is its model. The switch drivers are kit cells at transistor level in startup, tuning, core and model, and gates with transistor output stages in calibrate, pushing and the phase-noise calibration (see Benches); signoff prints "on the schematic" for the rows whose benches hold them, because kit cells have no layout in the project. The model rows compare the Verilog-A model with the extracted blocks, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. The worst value is given with its corner. The datasheet gives the same figures as minimum, typical and maximum.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit e45b93f with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). Every configuration ended SIGNOFF PASS: the whole circuit with 30 of 30 spec items and its faults, the core with DRC, LVS, extraction, its rows and its faults, and the detector, the comparator and the bias mirror each with DRC, LVS, extraction and its row. Every analog block is its extracted layout in every bench that instantiates it: the core in startup, tuning, calibrate, pushing, core, model and the calibration, current-step and tank runs of phase_noise; the detector and the comparator in startup, tuning, calibrate, pushing, core, model, phase_noise, detector and comparator; and the bias mirror wherever it appears. The `.noise` runs of phase_noise and the dac bench use the pair and DAC schematics with the extracted bias. The coil is its model. The switch drivers are kit cells at transistor level in startup, tuning, core and model, and gates with transistor output stages in calibrate, pushing and the phase-noise calibration (see Benches); signoff prints "on the schematic" for the rows whose benches hold them, because kit cells have no layout in the project. The model rows compare the Verilog-A model with the extracted blocks, the logic rows run the RTL in Icarus, and the flow rows time the routed logic. The worst value is given with its corner. The datasheet gives the same figures as minimum, typical and maximum.
 
 | row | limit | worst | corner | range over corners | bench | source |
 |---|---|---|---|---|---|---|
 | function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.583 V | tt | 0.583 to 0.627 V | calibrate | extracted blocks |
 | cal_amplitude | 0.5 to 0.75 V | 0.567 V | ss_cold | 0.567 to 0.627 V | calibrate | extracted blocks |
-| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.564 V | ss_cold, sample 1 | 0.564 to 0.657 V | calibrate | extracted blocks |
+| cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.574 V | ss_cold, sample 4 | 0.574 to 0.656 V | calibrate | extracted blocks |
 | cal_freeze | at most 500 ns | 405 ns | ff_hot | 355 to 405 ns | calibrate | extracted blocks |
 | startup | at most 150 ns | 9.4 ns | ss_cold | 4.7 to 9.4 ns | startup | extracted blocks |
 | tuning_low | at most 3.3 GHz | 3.260 GHz | ff_hot | 3.017 to 3.260 GHz | tuning | extracted blocks |
 | tuning_high | at least 3.7 GHz | 3.739 GHz | ss_cold | 3.739 to 3.932 GHz | tuning | extracted blocks |
-| pushing | at most 60 MHz/V | 46.2 MHz/V | ss_cold | 23.6 to 46.2 MHz/V | pushing | extracted blocks |
+| pushing | at most 60 MHz/V | 44.4 MHz/V | ss_cold | 19.1 to 44.4 MHz/V | pushing | extracted blocks |
 | supply_current | at most 6 mA | 3.84 mA | tt | 3.09 to 3.84 mA | calibrate | extracted blocks |
-| phase_noise (an estimate, every source counted) | at most -110 dBc/Hz | -115.37 dBc/Hz | ff_hot | -118.37 to -115.37 dBc/Hz | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
-| phase_noise_stretch (the same estimate) | at most -114 dBc/Hz | -115.37 dBc/Hz | ff_hot | met by 1.4 dB, gates nothing | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
-| model_frequency | at most 1% | 0.567% | ff_hot | 0.269 to 0.567% | model | model against the extracted blocks |
+| phase_noise (an estimate, every source counted) | at most -110 dBc/Hz | -115.34 dBc/Hz | ff_hot | -118.37 to -115.34 dBc/Hz | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
+| phase_noise_stretch (the same estimate) | at most -114 dBc/Hz | -115.34 dBc/Hz | ff_hot | met by 1.3 dB, gates nothing | phase_noise | extracted blocks; pair and DAC schematics in `.noise` |
+| model_frequency | at most 1% | 0.566% | ff_hot | 0.269 to 0.566% | model | model against the extracted blocks |
 | logic_bench | 0 failed checks | 0 | tt (no corner) | | logic | logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 | tt (no corner) | | logic | logic in Icarus |
 | flow_setup | at least 0 ns | 9.08 ns | slow Liberty | | flow | routed logic |
@@ -53,11 +53,11 @@ The three white parts are S / (4 C^2 A^2 (2 pi df)^2) for a differential noise c
 
 | corner | frozen tail code | f0 (GHz) | amplitude (V) | tail (mA) | tank | pair | tail near 2 f0 | tail at the offset | total (dBc/Hz) | K (MHz/mA) | tail noise at 1 MHz (pA/sqrt(Hz)) | gamma | C (pF) | tank Rp (Ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 3.8558 | 0.622 | 2.29 | -122.40 | -123.51 | -123.75 | -139.77 | -118.37 | +1.69 | 85.8 | 0.912 | 1.140 | 362.6 |
-| ss_cold | 3 | 3.7468 | 0.610 | 2.23 | -123.40 | -124.68 | -124.45 | -123.96 | -118.08 | +10.46 | 85.7 | 0.895 | 1.208 | 356.6 |
-| ff_hot | 2 | 3.9700 | 0.645 | 2.48 | -121.47 | -122.42 | -122.92 | -119.55 | -115.37 | -16.25 | 91.7 | 0.901 | 1.076 | 365.6 |
+| tt | 2 | 3.8558 | 0.622 | 2.29 | -122.40 | -123.51 | -123.73 | -139.79 | -118.37 | +1.68 | 86.2 | 0.912 | 1.140 | 362.6 |
+| ss_cold | 3 | 3.7468 | 0.610 | 2.23 | -123.40 | -124.68 | -124.43 | -123.94 | -118.06 | +10.44 | 86.1 | 0.895 | 1.208 | 356.6 |
+| ff_hot | 2 | 3.9700 | 0.645 | 2.48 | -121.47 | -122.42 | -122.91 | -119.48 | -115.34 | -16.26 | 92.3 | 0.901 | 1.076 | 365.6 |
 
-The parts are in dBc/Hz at 1 MHz and capacitor code 0, and the tail noise is that of the chain from IREF at the frozen tail code. The IREF noise that the IP tolerates is the density at 1 MHz at which IREF's part of the tail noise equals the rest, from the dac bench at tail code 0: 116 pA/sqrt(Hz) at tt, 168 at ss_cold and 73 at ff_hot (run of commit d380802). The 1 MOhm across IREF in every bench adds 0.13 pA/sqrt(Hz) of its own.
+The parts are in dBc/Hz at 1 MHz and capacitor code 0, and the tail noise is that of the chain from IREF at the frozen tail code. The IREF noise that the IP tolerates is the density at 1 MHz at which IREF's part of the tail noise equals the rest, from the dac bench at tail code 0: 115 pA/sqrt(Hz) at tt, 166 at ss_cold and 72.8 at ff_hot (run of commit e45b93f). The 1 MOhm across IREF in every bench adds 0.13 pA/sqrt(Hz) of its own.
 
 K changes sign between corners (positive at ss_cold, negative at ff_hot, near zero at tt), so no corner is taken as the worst in advance. At ss_cold and ff_hot the offset part would be the largest without the bias mirror's filter and the shared unit diodes (design notes, "Phase noise counted whole"): on the unchanged circuit it read -111.30 and -112.50 dBc/Hz, and the whole figure -110.59 and -111.14 dBc/Hz.
 
@@ -67,7 +67,7 @@ The supply current in each state, from the calibrate bench of the same run:
 |---|---|---|---|
 | tt | 0.80 mA | 3.99 and 3.77 mA | 3.84 and 3.09 mA |
 | ss_cold | 0.78 mA | 4.03 and 3.46 mA | 4.04 and 2.84 mA |
-| ff_hot | 0.81 mA | 4.27 and 3.89 mA | 3.90 and 3.08 mA |
+| ff_hot | 0.81 mA | 4.27 and 3.89 mA | 3.91 and 3.08 mA |
 
 With EN low the tail is off, and the current is mostly the four unit diodes that the bias mirror feeds (about 0.75 mA), with the detector's bleeds and the ladder. A power-down state is later work (finding P11).
 
@@ -79,22 +79,22 @@ The block benches and the calibration hold rows of the project's own, from the s
 | cal_high_flag_mismatch and cal_low_flag_mismatch | 0 | 0 in every sample | | calibrate | extracted blocks |
 | bank_q, lowest bank Q at 3.1 GHz | at least 40 | 75.5 | ss_cold | bank | schematic bank |
 | dac_settling, tail current error 25 ns after a four-unit step | at most 1% | 0.143% | ff_hot | dac | schematic DAC, extracted bias |
-| dac_tail_noise, tail noise at 1 MHz from IREF through the bias and the DAC at tail code 0 | at most 120 pA/sqrt(Hz) | 77.6 pA/sqrt(Hz) | ff_hot | dac | schematic DAC, extracted bias |
+| dac_tail_noise, tail noise at 1 MHz from IREF through the bias and the DAC at tail code 0 | at most 120 pA/sqrt(Hz) | 78.1 pA/sqrt(Hz) | ff_hot | dac | schematic DAC, extracted bias |
 | detector_settling_up and _down, to 1 mV after a 10% step | at most 25 ns | 10.5 ns | ss_cold | detector | extracted detector |
 | comparator_trip, trip amplitude with the detector as source | 0.56 to 0.62 V | 0.6075 V | ff_hot | comparator | extracted detector and comparator |
-| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.65 ns | ss_cold | comparator | extracted detector and comparator |
+| comparator_decision, clock edge to regenerated output | at most 10 ns | 0.62 ns | ss_cold | comparator | extracted detector and comparator |
 | core_rp_top, tank Rp at tail code 1000, every bit off | at most 440 Ohm | 414 Ohm | ss_cold | core | extracted blocks |
 | core_rp_bottom, tank Rp at tail code 1000, every bit on | at least 226 Ohm | 282 Ohm | ss_cold | core | extracted blocks |
 | lu_b, N+ farther than 20 um from a tie (signoff/sentank_core.toml) | 0 | 0 (farthest 13.84 um) | | rules | layout |
 | current_density, tail-path nets short of the kit's current densities at code 15 (signoff/sentank_core.toml) | 0 | 0 (worst 0.96 of the limit) | | rules | layout |
 | control_coupling, largest OUTP to OUTN difference of a bank control line's coupling (signoff/sentank_core.toml) | at most 10% | 8.13% (BANK1) | | core | extracted core |
 | wide_metal_spacing (signoff/sentank_core.toml) | 0 | 0 | | rules | layout |
-| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 1.61% (model -499.6 ppm, transistors -507.7 ppm at 0.1%) | tt | model | model against the extracted blocks |
+| model_bead, error of the model's frequency shift at bead steps of 0.1% and 1% | at most 5% | 1.60% (model -499.6 ppm, transistors -507.7 ppm at 0.1%) | tt | model | model against the extracted blocks |
 | amp_error_pct, the model's amplitude error at tail code 1000 (a figure, no row) | | 19.1% | ss_cold | model | model against the extracted blocks |
 
-The dac bench also gives the bias's power-up time, IUNIT within 1% of its final value after the supply and IREF rise together over 1 us: 122 us at tt, 184 us at ss_cold and 73 us at ff_hot. Hold EN low for at least 200 us after power-up.
+The dac bench also gives the bias's power-up time, IUNIT within 1% of its final value after the supply and IREF rise together over 1 us: 120 us at tt, 182 us at ss_cold and 72 us at ff_hot. Hold EN low for at least 200 us after power-up.
 
-The same run passed DRC, LVS and extraction of every drawn block, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.285 to 3.494 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.32 to 5.93%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted, in its schematic and its layout, fails dac_tail_noise (203 to 238 pA/sqrt(Hz)).
+The same run passed DRC, LVS and extraction of every drawn block, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.285 to 3.494 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.32 to 5.93%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted, in its schematic and its layout, fails dac_tail_noise (203 to 239 pA/sqrt(Hz)).
 
 The block benches, startup, tuning and core were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings` on commit 7e8b5ee, extracted core). Every row was met there. The crossed-corner record (doc/crossings.md) gives the figures.
 
@@ -107,7 +107,7 @@ Each bench is a plain ngspice deck in benches/, except phase_noise, model, logic
 | startup | at most 150 ns | 9.4 ns | ss_cold | 4.7 to 9.4 ns | startup | extracted blocks |
 | tuning | the same at capacitor codes 0 and 15, 40 periods after 50 ns | f_max_ghz, f_min_ghz | 85 s (ss_cold) |
 | calibrate | whole circuit with the logic in d_cosim, one calibration at capacitor code 15, EN low, then one at code 0, at a 20 ps step | freeze_ns, amp_v, idd_ma, low_flag, high_flag, idd_search_ma (each twice), idd_off_ma | 200 s (tt) |
-| pushing | at most 60 MHz/V | 46.2 MHz/V | ss_cold | 23.6 to 46.2 MHz/V | pushing | extracted blocks |
+| pushing | at most 60 MHz/V | 44.4 MHz/V | ss_cold | 19.1 to 44.4 MHz/V | pushing | extracted blocks |
 | phase_noise | calibration at capacitor code 0; two runs of the core with IREF stepped 2.5% either way for K; `.noise` of the pair and of the chain from IREF to the tail; the tail's share into the pair; AC of the tank | pn_1mhz_dbc and its four parts, k_mhz_per_ma, tail_noise_pa, gamma, tank_c_pf, tank_rp_ohm | 189 s (ff_hot) |
 | bank | the bank alone, AC at 3.5 and 3.1 GHz per bit | q_min, c_min_ff, c_max_ff, c_lsb_ff | 3 s (tt) |
 | dac | the DAC into the pair, code 1000 to 1100; `.noise` of the chain from IREF to the tail at tail code 0; the bias's power-up over 600 us | settle_err_pct, tail_noise_pa, iref_noise_pa, powerup_us | 15 s (tt) |
@@ -135,7 +135,16 @@ CI must finish within 120 minutes on a machine that may have only 2 cores, and m
 | `.ci/run` of commit ef86ca7 | 7,808 s (130.1 min) | 21.3 min | 0.51 |
 | `.ci/run` of commit 44d3a58 | 8,227 s (137.1 min) | 21.1 min | 0.54 |
 
-Both ran on one 8-core machine, each on a clean clone with an empty HOME and CI=true. The run of 8c997f8 had up to eight single-thread simulations of other work beside it for most of its time, which stretched its wall time and may have raised its CPU time by a few percent; the run of ef86ca7 ran alone. The run of 44d3a58 adds a refactor of the model and phase-noise benches' shared deck and documents, printed every figure of the run of ef86ca7 unchanged, and had two hand-run ngspice checks of about 100 s each beside it; the 5% between the two lies within the 12% that this project has seen between two whole runs of unchanged figures on one machine. On 2 cores the new run would take about 65 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
+Those three ran on one 8-core machine, each on a clean clone with an empty HOME and CI=true. The run of 8c997f8 had up to eight single-thread simulations of other work beside it for most of its time, which stretched its wall time and may have raised its CPU time by a few percent; the run of ef86ca7 ran alone. The run of 44d3a58 adds a refactor of the model and phase-noise benches' shared deck and documents, printed every figure of the run of ef86ca7 unchanged, and had two hand-run ngspice checks of about 100 s each beside it; the 5% between the two lies within the 12% that this project has seen between two whole runs of unchanged figures on one machine.
+
+With every analog block drawn and extracted, the whole run was measured against commit ef86ca7 again, both runs alone on one 8-core machine, each on a clean clone with an empty HOME. ef86ca7 took 6,783 s there against 7,808 s in the table above, so the two tables are not compared directly.
+
+| run, measured together | CPU (user and system) | wall | ratio of CPU to ef86ca7 | ratio of CPU to 8c997f8 |
+|---|---|---|---|---|
+| `.ci/run` of commit ef86ca7 | 6,783 s (113.1 min) | 17.5 min | 1 | 0.51, from the table above |
+| `.ci/run` of commit e45b93f, every block extracted | 7,981 s (133.0 min) | 22.1 min | 1.18 | 0.60 |
+
+The ratio to 8c997f8 is the product of the two measured ratios, 1.18 here and 0.51 in the table above, because 8c997f8 was not run again. The 18% over ef86ca7 comes with the extracted blocks (the core's repaired wiring and the detector's, the comparator's and the bias mirror's extractions in every whole-circuit bench); no run split it further. On 2 cores the new run would take about 67 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
 
 Most of the saving is in the 21 calibrations (three corners and six mismatch samples at each) and the calibrations inside pushing and phase_noise. One calibrate run at tt took 512 CPU seconds with the transistor cells at 10 ps (profiled with `rusage all`: 71% device evaluation, 20% factorisation, 169,000 time points of which 17% were rejected, because ngspice lowers the truncation tolerance for a circuit with XSPICE devices). The gate-level drivers and buffers took it to 374 s, holding the truncation tolerance at its default and moving the run 24.9 ns earlier to 272 s, and the 20 ps step to 181 s, 0.36 to 0.42 of the base over the three corners. Pushing keeps the 10 ps step and the lowered tolerance, because the default tolerance moved its ss_cold figure by 4 MHz/V, more than a tenth of its margin; it came to 0.71 to 0.89 of its base. These single runs were scratch copies of the signoff decks, base and new side by side under the same load.
 
@@ -147,7 +156,7 @@ Most of the saving is in the 21 calibrations (three corners and six mismatch sam
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | OUTP, OUTN | analog | tank nodes at the VDD common mode. The readout input may load each side with at most 15 fF and at least 10 kOhm to an AC ground; every core bench applies that load |
-| IREF | analog in | 20 uA sunk by the chip's bias block, always on. Its noise at 1 MHz must stay below 73 pA/sqrt(Hz) (ff_hot) to add no more tail noise than the IP's own |
+| IREF | analog in | 20 uA sunk by the chip's bias block, always on. Its noise at 1 MHz must stay below 72 pA/sqrt(Hz) (ff_hot) to add no more tail noise than the IP's own |
 | VREF | analog in | 0.75 V from the chip's bias block, about 2 kOhm source impedance |
 | EN | digital in | enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running. Hold it low for at least 200 us after the supply and IREF come up, while the bias mirror's filtered gate line settles |
 | CLK | digital in | 20 MHz calibration clock |
@@ -228,7 +237,7 @@ Pass the tests with:
 make check
 ```
 
-It builds everything from source, runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints its CPU and wall time. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 21 minutes on 8 cores and 130 CPU minutes (see Run time).
+It builds everything from source, runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints its CPU and wall time. CI runs `.ci/run`, which installs what the checks use and calls `make check`. A whole run took 22 minutes on 8 cores and 133 CPU minutes (see Run time).
 
 ## What is open
 

@@ -30,7 +30,7 @@ The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 140.17 um, 
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | OUTP, OUTN | analog out | tank nodes at the VDD common mode. Your readout may load each side with at most 15 fF and at least 10 kOhm to an AC ground |
-| IREF | analog in | 20 uA sunk by the chip's bias block, always on, with at most 73 pA/sqrt(Hz) of noise at 1 MHz |
+| IREF | analog in | 20 uA sunk by the chip's bias block, always on, with at most 72 pA/sqrt(Hz) of noise at 1 MHz |
 | VREF | analog in | 0.75 V from the chip's bias block, about 2 kOhm source impedance |
 | EN | digital in | high enables the tail and starts a calibration. Low resets the logic at once, with or without CLK running. Hold it low for at least 200 us after the supply and IREF come up (see Power-up and bias) |
 | CLK | digital in | 20 MHz calibration clock |
@@ -51,23 +51,23 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | frequency step of one capacitor code | CAP = k - 1 to k, any k | 37.7 | 37.9 to 70.6 | 72.5 | MHz | model | B |
 | bead sensitivity | CAP = 0, bead step 0.1% of L | | -507.7 | | ppm | extracted blocks | A |
 | amplitude after calibration | CAP = 15 and CAP = 0 | 0.567 | 0.583 to 0.627 | 0.627 | V | extracted blocks | A |
-| amplitude after calibration, mismatch | 6 seeds at each corner | 0.564 | | 0.657 | V | extracted blocks | A |
+| amplitude after calibration, mismatch | 6 seeds at each corner | 0.574 | | 0.656 | V | extracted blocks | A |
 | calibration time, EN to DONE | 20 MHz CLK | 355 | 355 to 365 | 405 | ns | extracted blocks | A |
 | start-up to 90% amplitude | tail code 1000 | 4.7 | 5.2 to 8.5 | 9.4 | ns | extracted blocks | A |
-| supply pushing | calibrated code, CAP = 0 | 23.6 | 33.5 | 46.2 | MHz/V | extracted blocks | A |
+| supply pushing | calibrated code, CAP = 0 | 19.1 | 33.6 | 44.4 | MHz/V | extracted blocks | A |
 | supply current with EN low | | 0.78 | 0.80 | 0.81 | mA | extracted blocks | A |
 | supply current during the search | CAP = 15 and CAP = 0 | 3.46 | 3.77 to 3.99 | 4.27 | mA | extracted blocks | A |
 | supply current after calibration | CAP = 15 and CAP = 0 | 2.84 | 3.09 to 3.84 | 4.04 | mA | extracted blocks | A |
-| phase noise at 1 MHz, an estimate | CAP = 0, calibrated code, every source counted | -118.37 | -118.37 | -115.37 | dBc/Hz | extracted blocks, pair and DAC schematics in `.noise` | A |
+| phase noise at 1 MHz, an estimate | CAP = 0, calibrated code, every source counted | -118.37 | -118.37 | -115.34 | dBc/Hz | extracted blocks, pair and DAC schematics in `.noise` | A |
 | phase noise at 1 MHz, an estimate | CAP = 15, calibrated code | -120.24 | -120.20 | -117.89 | dBc/Hz | as above | C |
-| tail noise at 1 MHz | CAP = 0, calibrated code, from IREF to the tail | 85.7 | 85.8 | 91.7 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
-| IREF noise at 1 MHz that doubles the tail noise | tail code 0 | 73 | 116 | 168 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
-| bias settling from power-up, IUNIT within 1% | supply and IREF up over 1 us | 73 | 122 | 184 | us | extracted bias | A |
+| tail noise at 1 MHz | CAP = 0, calibrated code, from IREF to the tail | 86.1 | 86.2 | 92.3 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
+| IREF noise at 1 MHz that doubles the tail noise | tail code 0 | 72.8 | 115 | 166 | pA/sqrt(Hz) | extracted bias, DAC schematic | A |
+| bias settling from power-up, IUNIT within 1% | supply and IREF up over 1 us | 72 | 120 | 182 | us | extracted bias | A |
 | tank Rp in oscillation, every bit off | tail code 1000 | 373 | 395 | 414 | Ohm | extracted blocks | A |
 | tank Rp in oscillation, every bit on | tail code 1000 | 282 | 298 | 300 | Ohm | extracted blocks | A |
 | comparator trip point | differential peak amplitude | 0.573 | 0.594 | 0.608 | V | extracted detector and comparator | A |
 | bank Q at 3.1 GHz | worst code | 75.5 | 97.3 | 99.9 | | schematic | A |
-| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.491 | 0.567 | % | model and extracted blocks | A |
+| model frequency error | CAP = 1, 2, 4, 8, 15 against the transistors | 0.269 | 0.490 | 0.566 | % | model and extracted blocks | A |
 | logic setup slack | routed, worst of the slow and fast Liberty, 5% derate, 50 ns clock | 9.08 | | | ns | stock flow | A |
 | logic hold slack | as above | 0.12 | | | ns | stock flow | A |
 
@@ -75,21 +75,21 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 
 | corner | tank | pair | tail near 2 f0 | tail at the offset | total | K |
 |---|---|---|---|---|---|---|
-| tt | -122.40 | -123.51 | -123.75 | -139.77 | -118.37 dBc/Hz | +1.69 MHz/mA |
-| ss_cold | -123.40 | -124.68 | -124.45 | -123.96 | -118.08 dBc/Hz | +10.46 MHz/mA |
-| ff_hot | -121.47 | -122.42 | -122.92 | -119.55 | -115.37 dBc/Hz | -16.25 MHz/mA |
+| tt | -122.40 | -123.51 | -123.73 | -139.79 | -118.37 dBc/Hz | +1.68 MHz/mA |
+| ss_cold | -123.40 | -124.68 | -124.43 | -123.94 | -118.06 dBc/Hz | +10.44 MHz/mA |
+| ff_hot | -121.47 | -122.42 | -122.91 | -119.48 | -115.34 dBc/Hz | -16.26 MHz/mA |
 
-The IP draws its tail current from IREF through a filtered mirror, so IREF's own noise at 1 MHz reaches the phase through K. Keep it below 73 pA/sqrt(Hz), the ff_hot figure above, so that the offset part of the phase noise rises by no more than about 3 dB.
+The IP draws its tail current from IREF through a filtered mirror, so IREF's own noise at 1 MHz reaches the phase through K. Keep it below 72 pA/sqrt(Hz), the ff_hot figure above, so that the offset part of the phase noise rises by no more than about 3 dB.
 
 The runs are:
 
-- A: `.ci/run` on a clean clone of commit d380802 with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror, each ending SIGNOFF PASS. The bead row is the model bench's transistor run at tt in it. The calibrate, pushing and phase-noise calibration runs have the switch drivers and the logic's buffers as gates with transistor output stages.
+- A: `.ci/run` on a clean clone of commit e45b93f with an empty HOME, which ran `signoff run` on signoff/sentank.toml and on the configurations of the core, the detector, the comparator and the bias mirror, each ending SIGNOFF PASS. The bead row is the model bench's transistor run at tt in it. The calibrate, pushing and phase-noise calibration runs have the switch drivers and the logic's buffers as gates with transistor output stages.
 - B: `make records` on the sources of commit 7e8b5ee (the model records, doc/records.md), the model with its parameters from the model bench at each corner.
 - C: `signoff sim signoff/sentank.toml phase_noise --corner CORNER --samples 0 --at cap_code=15` at each corner on commit 1f858cb, with the core as drawn before its layout repair, the other blocks as schematics and the switch drivers at transistor level.
 
 ## Power-up and bias
 
-Hold EN low while the supply and IREF come up, and for at least 200 us after, so that the bias mirror's filtered gate line settles (184 us at ss_cold, run A). With EN low the IP draws 0.78 to 0.81 mA, most of it in the four unit diodes that the mirror feeds.
+Hold EN low while the supply and IREF come up, and for at least 200 us after, so that the bias mirror's filtered gate line settles (182 us at ss_cold, run A). With EN low the IP draws 0.78 to 0.81 mA, most of it in the four unit diodes that the mirror feeds.
 
 ## Calibration
 
@@ -103,7 +103,7 @@ The calibrations of run A froze these codes:
 |---|---|---|
 | tt | 6 (0.583 V) | 2 (0.627 V) |
 | ss_cold | 9 (0.589 V) | 2 (0.567 V) |
-| ff_hot | 5 (0.605 V) | 1 (0.602 V) |
+| ff_hot | 5 (0.606 V) | 1 (0.602 V) |
 
 ## Curves
 
