@@ -96,7 +96,7 @@ The dac bench also gives the bias's power-up time, IUNIT within 1% of its final 
 
 The same run passed DRC, LVS and extraction of every drawn block, and every planted fault was caught: the doubled negative mutual term fails the coil tests, the fixed capacitor at 1.5 times its area fails tuning_high through the extracted core (3.285 to 3.494 GHz), one cross-coupling connection left open in the layout script fails LVS, CAP[2] and CAP[3] crossed where the core instantiates the bank fail model_frequency (5.32 to 5.93%), the frozen code left at r fails logic_bench (29 failed checks), and the bias mirror's filter resistor shorted, in its schematic and its layout, fails dac_tail_noise (203 to 239 pA/sqrt(Hz)).
 
-The block benches, startup, tuning and core were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings` on commit 7e8b5ee, extracted core). Every row was met there. The crossed-corner record (doc/crossings.md) gives the figures.
+The block benches, startup, tuning and core were also run once outside CI at the crossed corners that the specification's ranges allow, with the calibration at the closest one (`make crossings` on commit e45b93f, every block extracted). Every row was met there, tuning_high by 2 MHz at ff_hot_passives_wcs. The crossed-corner record (doc/crossings.md) gives the figures.
 
 ## Benches
 
