@@ -245,6 +245,14 @@ def land(canvas, x, bus):
     canvas.vias(VIA2, x - 0.13, y0, x + 0.13, y1, side_margin=0.03)
 
 
+def new_cell(name):
+    """A gdstk library holding one empty top cell, and a canvas on that cell."""
+    library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(name)
+    library.add(top)
+    return library, top, Canvas(top)
+
+
 def standard_cells(library, names):
     """Copy kit standard cells, with their subcells, into a gdstk library."""
     cells = {}

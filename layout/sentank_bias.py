@@ -3,12 +3,11 @@
 import os
 import sys
 
-import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
-from kit import (METAL1, METAL2, METAL3, METAL5, TOPMETAL1, VIA1, VIA2, Canvas, Devices,  # noqa: E402
-                 centre, draw_mos, land, write)
+from kit import (METAL1, METAL2, METAL3, METAL5, TOPMETAL1, VIA1, VIA2, Devices,  # noqa: E402
+                 centre, draw_mos, land, write, new_cell)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_bias.gds")
 
@@ -231,10 +230,7 @@ def draw_share(canvas, devices):
 
 def build():
     print("building sentank_bias")
-    library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("sentank_bias")
-    library.add(top)
-    canvas = Canvas(top)
+    library, top, canvas = new_cell("sentank_bias")
 
     # make the kit devices, one PCell at a time
     print("making the kit devices")

@@ -3,12 +3,11 @@
 import os
 import sys
 
-import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
-from kit import (METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3, Canvas, Devices, centre,  # noqa: E402
-                 draw_mos, land, snap, standard_cells, write)
+from kit import (METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3, Devices, centre,  # noqa: E402
+                 draw_mos, land, snap, standard_cells, write, new_cell)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_comparator.gds")
 
@@ -438,10 +437,7 @@ def tie_names(boxes, kind):
 def build():
     print("building sentank_comparator")
     g = plan()
-    library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("sentank_comparator")
-    library.add(top)
-    canvas = Canvas(top)
+    library, top, canvas = new_cell("sentank_comparator")
 
     # kit devices, one PCell at a time
     print("making the kit devices")

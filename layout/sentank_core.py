@@ -4,14 +4,13 @@ import math
 import os
 import sys
 
-import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from sentank import straps  # noqa: E402
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,  # noqa: E402
-                 TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, Canvas, Devices, Frame, centre, draw_mos, land,
-                 snap)
+                 TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, Devices, Frame, centre, draw_mos, land,
+                 snap, new_cell)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
 
@@ -575,10 +574,7 @@ def build():
     print(f"fixed capacitor halves {fixed[0]} um by {fixed[1]} um, straps {STRAP_LENGTH:g} um by {STRAP_WIDTH:g} um, "
           f"{STRAP_SPACING:g} um apart")
     g = plan(fixed)
-    library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("sentank_core")
-    library.add(top)
-    canvas = Canvas(top)
+    library, top, canvas = new_cell("sentank_core")
 
     # kit devices, one PCell at a time
     print("making the kit devices")

@@ -3,12 +3,11 @@
 import os
 import sys
 
-import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1,  # noqa: E402
-                 VIA1, VIA2, VIA3, VIA4, Canvas, Devices, centre, draw_mos, land)
+                 VIA1, VIA2, VIA3, VIA4, Devices, centre, draw_mos, land, new_cell)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_detector.gds")
 
@@ -447,10 +446,7 @@ def draw_ladder(canvas, devices):
 
 def build():
     print("building sentank_detector")
-    library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("sentank_detector")
-    library.add(top)
-    canvas = Canvas(top)
+    library, top, canvas = new_cell("sentank_detector")
 
     # kit devices, one PCell at a time
     print("making the kit devices")
