@@ -273,5 +273,5 @@ def write(library, top, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {path}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+    print(f"wrote {os.path.relpath(path)}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
 

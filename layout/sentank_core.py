@@ -10,7 +10,7 @@ sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from sentank import straps  # noqa: E402
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,  # noqa: E402
                  TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, Devices, Frame, centre, draw_mos, land,
-                 snap, new_cell)
+                 snap, new_cell, write)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
 
@@ -616,10 +616,7 @@ def build():
     draw_pair(canvas, devices, g)
     draw_dac(canvas, devices, g)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {os.path.relpath(OUTPUT, ROOT)}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+    write(library, top, OUTPUT)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1,  # noqa: E402
-                 VIA1, VIA2, VIA3, VIA4, Devices, centre, draw_mos, land, new_cell)
+                 VIA1, VIA2, VIA3, VIA4, Devices, centre, draw_mos, land, new_cell, write)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_detector.gds")
 
@@ -492,10 +492,7 @@ def build():
     draw_mirror(canvas, devices)
     draw_ladder(canvas, devices)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {os.path.relpath(OUTPUT, ROOT)}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+    write(library, top, OUTPUT)
 
 
 if __name__ == "__main__":
