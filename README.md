@@ -143,8 +143,9 @@ With every analog block drawn and extracted, the whole run was measured against 
 |---|---|---|---|---|
 | `.ci/run` of commit ef86ca7 | 6,783 s (113.1 min) | 17.5 min | 1 | 0.51, from the table above |
 | `.ci/run` of commit e45b93f, every block extracted | 7,981 s (133.0 min) | 22.1 min | 1.18 | 0.60 |
+| `.ci/run` of commit 724548a, the same circuits and identical layouts | 9,109 s (151.8 min) | 25.0 min | 1.34 | 0.69 |
 
-The ratio to 8c997f8 is the product of the two measured ratios, 1.18 here and 0.51 in the table above, because 8c997f8 was not run again. The 18% over ef86ca7 comes with the extracted blocks (the core's repaired wiring and the detector's, the comparator's and the bias mirror's extractions in every whole-circuit bench); no run split it further. On 2 cores the new run would take about 67 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
+The ratio to 8c997f8 is the product of the two measured ratios, 1.18 here and 0.51 in the table above, because 8c997f8 was not run again. The 18% over ef86ca7 comes with the extracted blocks (the core's repaired wiring and the detector's, the comparator's and the bias mirror's extractions in every whole-circuit bench); no run split it further. The two runs of the same circuits, each alone on the machine, differ by 14%, about the 12% that this project has seen before between two whole runs of unchanged figures, so the ratio to 8c997f8 lies between 0.60 and 0.69 against the 0.65 that is asked, and it stays open in signoff/pending. On 2 cores the slower run would take about 76 minutes, the CPU time divided by two, since the calibrations dominate and parallelise.
 
 Most of the saving is in the 21 calibrations (three corners and six mismatch samples at each) and the calibrations inside pushing and phase_noise. One calibrate run at tt took 512 CPU seconds with the transistor cells at 10 ps (profiled with `rusage all`: 71% device evaluation, 20% factorisation, 169,000 time points of which 17% were rejected, because ngspice lowers the truncation tolerance for a circuit with XSPICE devices). The gate-level drivers and buffers took it to 374 s, holding the truncation tolerance at its default and moving the run 24.9 ns earlier to 272 s, and the 20 ps step to 181 s, 0.36 to 0.42 of the base over the three corners. Pushing keeps the 10 ps step and the lowered tolerance, because the default tolerance moved its ss_cold figure by 4 MHz/V, more than a tenth of its margin; it came to 0.71 to 0.89 of its base. These single runs were scratch copies of the signoff decks, base and new side by side under the same load.
 
