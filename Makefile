@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl model gmid coil layout extract layout-plot flow test signoff check calibrate crossings clean
+.PHONY: all setup rtl model gmid coil layout extract layout-plot flow test signoff check pending calibrate crossings clean
 
 all: rtl model gmid coil layout extract
 
@@ -87,7 +87,13 @@ check:
 	  NR == 2 { user = seconds($$1); kernel = seconds($$2); \
 	    printf "check: CPU %.0f s (user %.0f s, system %.0f s), wall %d s\n", user + kernel, user, kernel, wall }' \
 	  build/check.times; \
+	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
+
+# the open items that signoff runs and prints as pending
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 # main job: calibrate the whole circuit at typical and print its figures
 calibrate: setup all
