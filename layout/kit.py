@@ -245,6 +245,17 @@ def land(canvas, x, bus):
     canvas.vias(VIA2, x - 0.13, y0, x + 0.13, y1, side_margin=0.03)
 
 
+def make_ties(devices, boxes, kind="ptap1"):
+    """Make a tie PCell of each box's size; returns their names in the boxes' order."""
+    names = []
+    for x0, y0, x1, y1 in boxes:
+        width, length = snap(x1 - x0), snap(y1 - y0)
+        name = f"tie_{round(width * 1000)}_{round(length * 1000)}"
+        devices.make(name, kind, {"w": f"{width}u", "l": f"{length}u"})
+        names.append(name)
+    return names
+
+
 def new_cell(name):
     """A gdstk library holding one empty top cell, and a canvas on that cell."""
     library = gdstk.Library("sentank", unit=1e-6, precision=1e-9)

@@ -4,13 +4,12 @@ import math
 import os
 import sys
 
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from sentank import straps  # noqa: E402
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,  # noqa: E402
                  TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, Devices, Frame, centre, draw_mos, land,
-                 snap, new_cell, write)
+                 snap, make_ties, new_cell, write)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_core.gds")
 
@@ -596,12 +595,7 @@ def build():
         (-EDGE - 1, g["bottom"] + 1.5, -EDGE, -1.5),
         (EDGE, g["bottom"] + 1.5, EDGE + 1, -1.5),
     ] + g["ties"]
-    names = []
-    for x0, y0, x1, y1 in ties:
-        width, length = snap(x1 - x0), snap(y1 - y0)
-        name = f"tie_{round(width * 1000)}_{round(length * 1000)}"
-        devices.make(name, "ptap1", {"w": f"{width}u", "l": f"{length}u"})
-        names.append(name)
+    names = make_ties(devices, ties)
     devices.load(library)
     for (x0, y0, x1, y1), name in zip(ties, names):
         canvas.place(devices.cells[name], x0, y0)

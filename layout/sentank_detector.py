@@ -3,11 +3,10 @@
 import os
 import sys
 
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "layout")]
 from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1,  # noqa: E402
-                 VIA1, VIA2, VIA3, VIA4, Devices, centre, draw_mos, land, new_cell, write)
+                 VIA1, VIA2, VIA3, VIA4, Devices, centre, draw_mos, land, make_ties, new_cell, write)
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "sentank_detector.gds")
 
@@ -470,12 +469,7 @@ def build():
         (EDGE - 1.0, BOTTOM + 1.4, EDGE, -1.4),
         (-EDGE + 1.4, TIE_ROW[0], EDGE - 1.4, TIE_ROW[1]),
     ]
-    names = []
-    for x0, y0, x1, y1 in ties:
-        width, length = round(x1 - x0, 3), round(y1 - y0, 3)
-        name = f"tie_{round(width * 1000)}_{round(length * 1000)}"
-        devices.make(name, "ptap1", {"w": f"{width}u", "l": f"{length}u"})
-        names.append(name)
+    names = make_ties(devices, ties)
     devices.load(library)
     for (x0, y0, x1, y1), name in zip(ties, names):
         canvas.place(devices.cells[name], x0, y0)
