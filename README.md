@@ -27,7 +27,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit e45
 | function_tt: amplitude after calibration at typical | 0.5 to 0.75 V | 0.583 V | tt | 0.583 to 0.627 V | calibrate | extracted blocks |
 | cal_amplitude | 0.5 to 0.75 V | 0.567 V | ss_cold | 0.567 to 0.627 V | calibrate | extracted blocks |
 | cal_amplitude_mismatch (6 seeds at each corner) | 0.5 to 0.75 V | 0.574 V | ss_cold, sample 4 | 0.574 to 0.656 V | calibrate | extracted blocks |
-| cal_freeze | at most 500 ns | 405 ns | ff_hot | 355 to 405 ns | calibrate | extracted blocks |
+| cal_freeze (EN 5 ns and 15 ns before a rising CLK edge) | at most 500 ns | 405 ns | ff_hot | 355 to 405 ns | calibrate | extracted blocks |
 | startup | at most 150 ns | 9.4 ns | ss_cold | 4.7 to 9.4 ns | startup | extracted blocks |
 | tuning_low | at most 3.3 GHz | 3.260 GHz | ff_hot | 3.017 to 3.260 GHz | tuning | extracted blocks |
 | tuning_high | at least 3.7 GHz | 3.739 GHz | ss_cold | 3.739 to 3.932 GHz | tuning | extracted blocks |
@@ -201,7 +201,7 @@ Every analog block is drawn: the core (sentank_core: pair, tail DAC and bank), t
 
 The pictures are drawn by doc/plot_layout.py (`make layout-plot`), one a block in doc/.
 
-Each drawn block has a configuration of its own, signoff/CELL.toml, with its DRC, LVS, capacitance extraction and one row on the block alone: the core's Rp, control-line coupling and the project's own LU.b, wide-metal spacing and current-density script (sentank/rules.py, bench rules), the detector's settling, the comparator's decision time and the bias's tail noise. Magic writes every finger as a device and every resistor body as a net of its own, so `make extract` merges the fingers of each device back into one (sentank/extraction.py: 377 fingers into 28 devices in the core and 95 into 4 in the bias mirror, shorted dummies dropped) and folds the resistor bodies into their resistors, keeping every parasitic capacitor. The configurations name those netlists as each block's extraction, and every bench that instantiates a block simulates it. The design notes record why, and what the forms give.
+Each drawn block has a configuration of its own, signoff/CELL.toml, with its DRC, LVS, capacitance extraction and one row on the block alone: the core's Rp, control-line coupling and the project's own LU.b, wide-metal spacing and current-density script (sentank/rules.py, bench rules), the detector's settling, the comparator's decision time and the bias's tail noise. Magic writes every finger as a device and every resistor body as a net of its own, so `make extract` merges the fingers of each device back into one (sentank/extraction.py: 377 fingers into 28 devices in the core and 95 into 4 in the bias mirror, shorted dummies dropped) and folds the resistor bodies into their resistors, keeping every parasitic capacitor; the extracted figures hold for this merged form, because the kit's model gives each lone finger the whole gate fringe of a single-finger device, and on Magic's own netlist the band's top edge fails at ss_cold (datasheet). The configurations name those netlists as each block's extraction, and every bench that instantiates a block simulates it. The design notes record why, and what the forms give.
 
 Only capacitance is extracted in sign-off. The bank's wiring resistance was read once from Magic's extraction with resistance, before and after its repair (design notes). The hand estimate of the tank straps (53 um long, 10 um wide, 23 um apart on TopMetal1) is 95 mOhm each and a loop of 44 pH (layout notes, "Tank straps"). The coil model carries the loop, 43.6 pH by its own Greenhouse sum, and leaves out the 0.19 Ohm, which lowers the tank Q from 10 to about 9.7.
 

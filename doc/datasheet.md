@@ -42,7 +42,7 @@ The core (pair, tail DAC and bank) is one drawn cell of 128.06 um by 140.17 um, 
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, resistors and capacitors at their best case). Minimum and maximum are taken over the three corners, and typical is tt. The source says which netlist made the figure: the extracted blocks (the core, the detector, the comparator and the bias mirror drawn and extracted, with the coil model and the switch drivers' kit cells at transistor level), a block's schematic alone, or the Verilog-A model. The run column names the run, and the runs are listed below the table.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, resistors and capacitors at their best case). Minimum and maximum are taken over the three corners, and typical is tt. The source says which netlist made the figure: the extracted blocks (the core, the detector, the comparator and the bias mirror drawn and extracted, with the coil model and the switch drivers' kit cells at transistor level), a block's schematic alone, or the Verilog-A model. The extracted netlists simulate each transistor's fingers as one device of as many fingers, as `make extract` writes them, with the pair's eight units of four fingers on each side joined into one device of 32 fingers. The kit's model gives every lone finger the whole gate fringe of a single-finger device, so a netlist that keeps each finger as a transistor of its own, as Magic writes it, reads the frequency lower, and with it the band's top edge fails at ss_cold: the tuning bench on Magic's own netlist of the core gave 3.613 GHz with every bit off (commit 84170d6, outside CI). The run column names the run, and the runs are listed below the table.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | bead sensitivity | CAP = 0, bead step 0.1% of L | | -507.7 | | ppm | extracted blocks | A |
 | amplitude after calibration | CAP = 15 and CAP = 0 | 0.567 | 0.583 to 0.627 | 0.627 | V | extracted blocks | A |
 | amplitude after calibration, mismatch | 6 seeds at each corner | 0.574 | | 0.656 | V | extracted blocks | A |
-| calibration time, EN to DONE | 20 MHz CLK | 355 | 355 to 365 | 405 | ns | extracted blocks | A |
+| calibration time, EN to DONE | 20 MHz CLK, EN 5 ns and 15 ns before a rising CLK edge | 355 | 355 to 365 | 405 | ns | extracted blocks | A |
 | start-up to 90% amplitude | tail code 1000 | 4.7 | 5.2 to 8.5 | 9.4 | ns | extracted blocks | A |
 | supply pushing | calibrated code, CAP = 0 | 19.1 | 33.6 | 44.4 | MHz/V | extracted blocks | A |
 | supply current with EN low | | 0.78 | 0.80 | 0.81 | mA | extracted blocks | A |
@@ -93,7 +93,7 @@ Hold EN low while the supply and IREF come up, and for at least 200 us after, so
 
 ## Calibration
 
-Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when code 0 had to be tested, which is within 450 ns. HIGH tells you that code 0 already reached the threshold, so the amplitude is that of code 0 and may lie more than one step above the threshold. LOW tells you that code 15 did not reach it. Neither is raised in normal operation: HIGH and LOW stayed low in every calibration of run A, mismatch samples included. DONE rises 355 to 365 ns after EN, depending on where EN rises within the CLK period, or 405 ns when no trial bit was kept and code 0 was tested, which happened at ff_hot with every capacitor bit off in run A.
+Raise EN to start a calibration. The tail starts at code 1000 at once, while EN passes through a two-flop synchronizer and the logic waits two CLK cycles for the oscillator and the detector to settle. The search then tests one bit a cycle from the MSB down. The comparator decides on the falling edge of CLK, 25 ns after each code change, and the logic reads it on the next rising edge. A trial bit is kept while the amplitude stays below the threshold, and the code frozen at the end is the lowest that holds the amplitude. DONE rises on the eighth rising CLK edge after EN, or on the ninth when no trial bit was kept and code 0 had to be tested. With the 20 MHz CLK that is 350 to 400 ns after EN, depending on where EN rises within the CLK period, or 400 to 450 ns with code 0 tested, which happened at ff_hot with every capacitor bit off in run A. HIGH tells you that code 0 already reached the threshold, so the amplitude is that of code 0 and may lie more than one step above the threshold. LOW tells you that code 15 did not reach it. Neither is raised in normal operation: HIGH and LOW stayed low in every calibration of run A, mismatch samples included.
 
 Start a new calibration whenever you change CAP, because the tank loss and so the code that holds the amplitude change with it. Hold EN low for at least two CLK cycles between calibrations.
 
